@@ -1,0 +1,55 @@
+# bocamp-sizer build
+
+export PDK_ROOT ?= /opt/pdk
+export PDK = ihp-sg13g2
+export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+BOCSIZE = tclsh bin/bocsize
+CORNERS = {mos_tt mos_ss mos_ff}
+DEVICES = sg13_lv_nmos sg13_hv_nmos sg13_hv_pmos
+TOOL = $(wildcard lib/bocsize/*.tcl)
+VIEWS = bocamp_cascode.params.tcl bocamp_cascode.spice bocamp_cascode.sym \
+	bocamp_driver.params.tcl bocamp_driver.spice bocamp_driver.sym bocamp_match.spice
+
+.PHONY: all tables cells views layout test check signoff update-cells clean
+
+all: tables cells layout
+
+# gm/ID tables, one stamp per device
+tables: $(DEVICES:%=build/lut/%.stamp)
+
+build/lut/%.stamp: lib/bocsize/lut.tcl lib/bocsize/bocsize.tcl
+	$(BOCSIZE) lut build -dev $* -corners $(CORNERS)
+	touch $@
+
+# sized views, rebuilt beside the committed ones in cells/
+cells: build/cells/bocamp_driver.spice
+
+build/cells/bocamp_driver.spice: $(TOOL) $(DEVICES:%=build/lut/%.stamp)
+	$(BOCSIZE) driver -cs sg13_lv_nmos -cg sg13_hv_nmos -vdd 3.3 -idd 25m -out build/cells
+
+# copy rebuilt views over the committed ones after a sizing change
+update-cells: cells
+	cp $(VIEWS:%=build/cells/%) cells/
+
+# netlists and symbols from the committed params alone
+views:
+	$(BOCSIZE) driver -views cells
+
+# layouts from the committed params
+layout: build/gds/bocamp_driver.gds
+
+build/gds/bocamp_driver.gds: cells/bocamp_cascode.params.tcl cells/bocamp_driver.params.tcl $(wildcard layout/*.py)
+	klayout -zz -r layout/generate.py -rd cell=all -rd params=cells -rd out=build/gds
+
+test:
+	tclsh tests/run.tcl
+
+signoff:
+	signoff run signoff/driver.toml
+
+# tests, then the whole sign-off even when a test failed
+check: all
+	status=0; tclsh tests/run.tcl || status=$$?; signoff run signoff/driver.toml || exit 1; exit $$status
+
+clean:
+	rm -rf build

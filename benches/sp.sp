@@ -1,0 +1,36 @@
+bocamp_driver S-parameter bench
+
+* matched stage between 50 ohm ports
+VDD vdd 0 {vdd}
+IREF vdd iref 100u
+xdut rfin rfout vbo vrep iref vdd 0 bocamp_driver
+xfix p1 p2 rfin rfout vbo vrep vdd 0 bocamp_fixture
+V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+V2 p2 0 dc 0 ac 0 portnum 2 z0 50
+
+* second copy: RFIN driven by a unit AC current, input match left off
+VDDB vddb 0 {vdd}
+IREFB vddb irefb 100u
+xdutb rfinb rfoutb vbob vrepb irefb vddb 0 bocamp_driver
+xfixb p2b rfinb rfoutb vbob vrepb vddb 0 bocamp_fixture_open
+RP2B p2b 0 50
+IIN 0 rfinb dc 0 ac 1
+
+.control
+* least gain in the band
+sp lin 101 1.8e9 2.3e9
+let s21db = db(S_2_1)
+meas sp gain_min_db MIN s21db from=1.8e9 to=2.3e9
+
+* least Rollett K from 0.1 to 10 GHz
+sp dec 50 1e8 1e10
+let delta = S_1_1 * S_2_2 - S_1_2 * S_2_1
+let k = (1 - mag(S_1_1) * mag(S_1_1) - mag(S_2_2) * mag(S_2_2) + mag(delta) * mag(delta)) / (2 * mag(S_1_2 * S_2_1))
+meas sp k_min MIN k from=1e8 to=1e10
+
+* least input conductance at RFIN, from the unit-current copy
+ac dec 50 1e8 1e10
+let gin = real(1 / v(rfinb)) * 1000
+meas ac gin_min_ms MIN gin from=1e8 to=1e10
+.endc
+.end

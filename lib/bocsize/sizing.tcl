@@ -1,0 +1,88 @@
+# Complex numbers and two-port networks
+
+namespace eval ::bocsize::rf {
+    variable pi 3.14159265358979
+    variable z0 50.0
+    variable center 1.95e9
+}
+
+# complex arithmetic on {re im} pairs
+proc ::bocsize::rf::c {re {im 0.0}} {list [expr {double($re)}] [expr {double($im)}]}
+proc ::bocsize::rf::add {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+proc ::bocsize::rf::sub {a b} {
+    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
+}
+proc ::bocsize::rf::mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+proc ::bocsize::rf::div {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0.0} {::bocsize::fail "division by a zero complex number"}
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+proc ::bocsize::rf::inv {a} {div {1.0 0.0} $a}
+proc ::bocsize::rf::mag {a} {expr {hypot([lindex $a 0], [lindex $a 1])}}
+proc ::bocsize::rf::scale {a k} {list [expr {[lindex $a 0] * $k}] [expr {[lindex $a 1] * $k}]}
+
+# lumped parts at one frequency
+proc ::bocsize::rf::omega {f} {variable pi; expr {2.0 * $pi * $f}}
+
+# inductor with its Q = 10 resistance fixed at band centre
+proc ::bocsize::rf::inductor_z {f l} {
+    variable center
+    list [expr {[omega $center] * $l / 10.0}] [expr {[omega $f] * $l}]
+}
+proc ::bocsize::rf::capacitor_z {f c} {list 0.0 [expr {-1.0 / ([omega $f] * $c)}]}
+
+# ABCD matrices as {A B C D}
+proc ::bocsize::rf::series {z} {list {1.0 0.0} $z {0.0 0.0} {1.0 0.0}}
+proc ::bocsize::rf::shunt {y} {list {1.0 0.0} {0.0 0.0} $y {1.0 0.0}}
+proc ::bocsize::rf::cascade {first second} {
+    lassign $first a1 b1 c1 d1
+    lassign $second a2 b2 c2 d2
+    list [add [mul $a1 $a2] [mul $b1 $c2]] [add [mul $a1 $b2] [mul $b1 $d2]] \
+         [add [mul $c1 $a2] [mul $d1 $c2]] [add [mul $c1 $b2] [mul $d1 $d2]]
+}
+proc ::bocsize::rf::chain {args} {
+    set result [series {0.0 0.0}]
+    foreach matrix $args {set result [cascade $result $matrix]}
+    return $result
+}
+
+# Y matrix {Y11 Y12 Y21 Y22} to ABCD
+proc ::bocsize::rf::y_to_abcd {y} {
+    lassign $y y11 y12 y21 y22
+    set delta [sub [mul $y11 $y22] [mul $y12 $y21]]
+    set minus [scale $y21 -1.0]
+    list [div $y22 $minus] [div {1.0 0.0} $minus] [div $delta $minus] [div $y11 $minus]
+}
+
+# S parameters of an ABCD two-port between 50 ohm ports
+proc ::bocsize::rf::abcd_to_s {abcd} {
+    variable z0
+    lassign $abcd a b c d
+    set bz [scale $b [expr {1.0 / $z0}]]
+    set cz [scale $c $z0]
+    set den [add [add $a $bz] [add $cz $d]]
+    set s11 [div [sub [add $a $bz] [add $cz $d]] $den]
+    set s12 [div [scale [sub [mul $a $d] [mul $b $c]] 2.0] $den]
+    set s21 [div {2.0 0.0} $den]
+    set s22 [div [sub [add [scale $a -1.0] $bz] [sub $cz $d]] $den]
+    list $s11 $s12 $s21 $s22
+}
+
+proc ::bocsize::rf::rollett {s} {
+    lassign $s s11 s12 s21 s22
+    set delta [mag [sub [mul $s11 $s22] [mul $s12 $s21]]]
+    set denominator [expr {2.0 * [mag $s12] * [mag $s21]}]
+    if {$denominator == 0.0} {return 1e9}
+    expr {(1.0 - [mag $s11]**2 - [mag $s22]**2 + $delta**2) / $denominator}
+}
+
+proc ::bocsize::rf::db {a} {expr {20.0 * log10([mag $a])}}
