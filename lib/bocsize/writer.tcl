@@ -46,13 +46,13 @@ proc ::bocsize::writer::mos {name pins model values prefix} {
     set w [dict get $values ${prefix}_w]
     set l [dict get $values ${prefix}_l]
     set ng [expr {int([dict get $values ${prefix}_ng])}]
-    return "$name $pins $model w=[format %.4g $w]u l=[format %.4g $l]u ng=$ng"
+    return "$name $pins $model w=[format %.6g $w]u l=[format %.6g $l]u ng=$ng"
 }
 
 proc ::bocsize::writer::resistor {name pins values prefix} {
     set w [dict get $values ${prefix}_w]
     set l [dict get $values ${prefix}_l]
-    return "$name $pins rppd w=[format %.4g $w]u l=[format %.4g $l]u b=0"
+    return "$name $pins rppd w=[format %.6g $w]u l=[format %.6g $l]u b=0"
 }
 
 # one line per unit, since parallel MIM units are drawn apart
@@ -62,7 +62,7 @@ proc ::bocsize::writer::capacitor {name pins values prefix} {
     set count [expr {int([dict get $values ${prefix}_count])}]
     set lines {}
     for {set index 1} {$index <= $count} {incr index} {
-        lappend lines "$name$index $pins cap_cmim w=[format %.4g $w]u l=[format %.4g $l]u"
+        lappend lines "$name$index $pins cap_cmim w=[format %.6g $w]u l=[format %.6g $l]u"
     }
     return [join $lines \n]
 }
