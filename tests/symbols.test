@@ -13,7 +13,10 @@ test symbols-netlist {xschem netlists a schematic that places each generated sym
         --tcl {set undo_type memory} -o $folder [file join $folder symbols.sch]]
     # this xschem exits with 10 after -q even for an empty schematic, so only 0 and 10 are taken,
     # and the fresh netlist must be whole
+    set here [pwd]
+    cd $folder
     set status [catch {exec {*}$command 2>@1} output options]
+    cd $here
     if {$status && [lindex [dict get $options -errorcode] end] ni {10}} {return "xschem failed: $output"}
     set path [file join $folder symbols.spice]
     if {![file exists $path]} {return "xschem wrote no netlist: $output"}
