@@ -173,7 +173,10 @@ proc ::bocsize::ngspice {folder name deck} {
     set init [read_file [file join $root libs.tech ngspice .spiceinit]]
     write_file [file join $folder .spiceinit] "$init\nset num_threads=1\n"
     write_file [file join $folder $name.sp] $deck
-    set saved [array get ::env]
+    set saved {}
+    foreach key {PDK OMP_NUM_THREADS} {
+        if {[info exists ::env($key)]} {dict set saved $key $::env($key)}
+    }
     set ::env(PDK) $kit
     set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
@@ -182,9 +185,8 @@ proc ::bocsize::ngspice {folder name deck} {
         set status [catch {exec ngspice -b $name.sp -o $name.log 2>@1} output]
     } finally {
         cd $here
-        array unset ::env PDK
-        array unset ::env OMP_NUM_THREADS
-        array set ::env $saved
+        unset -nocomplain ::env(PDK) ::env(OMP_NUM_THREADS)
+        dict for {key value} $saved {set ::env($key) $value}
     }
     set log ""
     set logpath [file join $folder $name.log]
