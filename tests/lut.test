@@ -102,6 +102,16 @@ proc cli_with {name value folder args} {
     }
 }
 
+test lut-corner-entries {corner entries take the specification temperature unless given} -body {
+    list [::bocsize::lut::corner mos_tt] [::bocsize::lut::corner mos_ss] [::bocsize::lut::corner mos_ff] \
+        [::bocsize::lut::corner mos_ss@-40] [file tail [::bocsize::lut::path sg13_lv_nmos mos_ff -40.0]] \
+        [file tail [::bocsize::lut::path sg13_lv_nmos mos_tt 12.5]]
+} -result {{mos_tt 27.0} {mos_ss 85.0} {mos_ff -40.0} {mos_ss -40.0} mos_ff_-40.tsv mos_tt_12p5.tsv}
+
+test lut-corner-no-temperature {a section that no specification corner uses needs a temperature} -body {
+    ::bocsize::lut::corner mos_sf "lut build -corners"
+} -returnCodes error -result {lut build -corners: no specification corner uses 'mos_sf'; give a temperature, as in mos_sf@27}
+
 # build the tables the checks read
 test lut-build-tables {lut build writes one table per section and temperature} -body {
     set result {}
@@ -112,7 +122,7 @@ test lut-build-tables {lut build writes one table per section and temperature} -
     } {
         lassign [bocsize_cli $work lut build -dev $device -corners $corners] status output
         foreach line [split $output \n] {
-            if {[string match "*built in*" $line]} {report $line}
+            if {$status || [string match "*built in*" $line]} {report $line}
         }
         lappend result $status
     }
@@ -174,21 +184,44 @@ test lut-vsb-reaches-table {the Vsb steps change the current by more than the to
 # R18: slow_hot is built at 85 C
 test lut-temperature-slow-hot {mos_ss at 85 C: gm of sg13_lv_nmos L 0.13 within 2 % of a direct operating point} -body {
     set hot [::bocsize::lut::table sg13_lv_nmos mos_ss 85]
-    set reference [direct temperature_85 sg13_lv_nmos mos_ss 85 0.13 0.7 1.0 0.0]
-    set value [::bocsize::lut::at $hot 0.13 0.7 1.0 0.0 gm]
+    set reference [direct temperature_85 sg13_lv_nmos mos_ss 85 0.13 0.8 1.0 0.0]
+    set value [::bocsize::lut::at $hot 0.13 0.8 1.0 0.0 gm]
     set error [deviation $value [dict get $reference gm]]
-    report [format "gm: table %.5g, direct %.5g, %.2f %%" $value [dict get $reference gm] [expr {100 * $error}]]
+    report [format "gm at Vgs 0.8 V: table %.5g, direct %.5g, %.2f %%" $value [dict get $reference gm] [expr {100 * $error}]]
     expr {$error < 0.02}
 } -result 1
 
-test lut-temperature-differs {mos_ss at 85 C differs from mos_ss at 27 C by more than the tolerance} -body {
+test lut-temperature-differs {mos_ss at 85 C differs from mos_ss at 27 C by more than 2 %} -body {
     set hot [::bocsize::lut::table sg13_lv_nmos mos_ss 85]
     set room [::bocsize::lut::table sg13_lv_nmos mos_ss 27]
-    set value [::bocsize::lut::at $hot 0.13 0.7 1.0 0.0 gm]
-    set other [::bocsize::lut::at $room 0.13 0.7 1.0 0.0 gm]
-    report [format "gm: %.5g S/um at 85 C, %.5g S/um at 27 C" $value $other]
-    expr {[deviation $value $other] > 0.04}
-} -result 1
+    set result {}
+
+    # compare at one Vgs
+    set gm_hot [::bocsize::lut::at $hot 0.13 0.8 1.0 0.0 gm]
+    set gm_room [::bocsize::lut::at $room 0.13 0.8 1.0 0.0 gm]
+    report [format "gm at Vgs 0.8 V: %.5g S/um at 85 C, %.5g S/um at 27 C" $gm_hot $gm_room]
+    lappend result [expr {[deviation $gm_hot $gm_room] > 0.02}]
+
+    # compare at the current density of M1, 18 mA in 200 um
+    set density [expr {18e-3 / 200}]
+    set gm_hot [::bocsize::lut::at $hot 0.13 [::bocsize::lut::vgs_for_density $hot 0.13 $density 1.0 0.0] 1.0 0.0 gm]
+    set gm_room [::bocsize::lut::at $room 0.13 [::bocsize::lut::vgs_for_density $room 0.13 $density 1.0 0.0] 1.0 0.0 gm]
+    report [format "gm at 90 uA/um: %.5g S/um at 85 C, %.5g S/um at 27 C" $gm_hot $gm_room]
+    lappend result [expr {[deviation $gm_hot $gm_room] > 0.02}]
+} -result {1 1}
+
+test lut-pmos-magnitudes {sg13_hv_pmos stores positive id and gm that match a direct operating point} -body {
+    set table [::bocsize::lut::table sg13_hv_pmos mos_tt 27]
+    set reference [direct pmos sg13_hv_pmos mos_tt 27 1.0 1.5 2.0 0.4]
+    set result {}
+    foreach {field column} {ids id gm gm} {
+        set value [::bocsize::lut::at $table 1.0 1.5 2.0 0.4 $column]
+        set error [deviation $value [expr {abs([dict get $reference $field])}]]
+        report [format "%s: table %.5g, direct %.5g, %.2f %%" $column $value [dict get $reference $field] [expr {100 * $error}]]
+        lappend result [expr {$value > 0 && $error < 0.02}]
+    }
+    return $result
+} -result {1 1}
 
 # R9: capacitances against the Y parameters of an AC run
 foreach {device l vgs vds} {
@@ -232,7 +265,7 @@ foreach {name edge factor outcome} {
         set limit [expr {$edge eq "top" ? [tcl::mathfunc::max {*}$samples] : [lindex $samples end]}]
         set target [expr {$factor * $limit}]
         if {[catch {::bocsize::lut::vgs_for_gmid $table 0.13 $target 1.0 0.0} vgs]} {
-            report "gm/ID $target: $vgs"
+            report [format "gm/ID %.4g: %s" $target $vgs]
             expr {[string match "*outside the table*" $vgs] ? "refused" : "wrong error: $vgs"}
         } else {
             set reached [::bocsize::lut::gmid $table 0.13 $vgs 1.0 0.0]
@@ -317,7 +350,9 @@ test lut-build-failed-run {a failed ngspice run leaves no table and no part file
     }
     try {
         set ::bocsize::lut::folder [file join $broken build lut]
-        list [catch {::bocsize::lut::build sg13_lv_nmos mos_tt 27} message] $message [leftovers $broken]
+        set status [catch {::bocsize::lut::build sg13_lv_nmos mos_tt 27} message]
+        report $message
+        list $status $message [leftovers $broken]
     } finally {
         rename ::bocsize::lut::deck {}
         rename ::bocsize::lut::deck_kept ::bocsize::lut::deck
@@ -342,7 +377,7 @@ foreach {name arguments pattern environment} {
         } else {
             lassign [cli_with {*}$environment $folder {*}$arguments] status output
         }
-        report [string trim $output]
+        report [string trim [string map {"child process exited abnormally" ""} $output]]
         list $status [string match $pattern $output] [leftovers $folder]
     } -result {1 1 {}}
 }

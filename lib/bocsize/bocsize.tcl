@@ -61,6 +61,7 @@ proc ::bocsize::options {command spec arguments} {
         lassign $rule kind default
         if {$default ne "REQUIRED"} {dict set result $name $default}
     }
+    set arguments [rejoin $arguments]
     if {[llength $arguments] % 2} {
         fail "$command: options come in pairs, got '[join $arguments { }]'"
     }
@@ -98,6 +99,29 @@ proc ::bocsize::options {command spec arguments} {
     return $result
 }
 
+# a shell splits {mos_tt mos_ss} into words, so join them back into one value
+proc ::bocsize::rejoin {words} {
+    set result {}
+    set open ""
+    foreach word $words {
+        if {$open ne ""} {
+            append open " $word"
+            if {[string index $word end] eq "\}"} {
+                lappend result [string range $open 1 end-1]
+                set open ""
+            }
+        } elseif {[string index $word 0] eq "\{" && [string index $word end] ne "\}"} {
+            set open $word
+        } elseif {[string index $word 0] eq "\{" && [string index $word end] eq "\}" && [string length $word] > 1} {
+            lappend result [string range $word 1 end-1]
+        } else {
+            lappend result $word
+        }
+    }
+    if {$open ne ""} {fail "an option value opened with '\{' is not closed: $open"}
+    return $result
+}
+
 proc ::bocsize::corner {name} {
     variable corners
     if {![dict exists $corners $name]} {
@@ -127,17 +151,16 @@ proc ::bocsize::kit_root {} {
     return $root
 }
 
+# the kit has no version file, so its changelog's first release heading names it
 proc ::bocsize::kit_version {} {
-    set path [file join [kit_root] libs.tech ngspice models cornerMOSlv.lib]
     set changelog [file join [kit_root] CHANGELOG.md]
-    set version unknown
-    if {[file exists $changelog]} {
-        set channel [open $changelog]
-        set text [read $channel 4000]
-        close $channel
-        regexp {\[?v?([0-9]+\.[0-9]+\.[0-9]+)\]?} $text -> version
+    if {![file readable $changelog]} {fail "the kit's CHANGELOG.md is missing, so its version cannot be named"}
+    foreach line [split [read_file $changelog] \n] {
+        if {[regexp {^##\s+\[([^\]]+)\](.*)$} $line -> name rest]} {
+            return [string trim "$name$rest"]
+        }
     }
-    return $version
+    fail "no release heading in the kit's CHANGELOG.md"
 }
 
 # write through a temporary name so that no half-written file is left

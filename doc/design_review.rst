@@ -1,0 +1,284 @@
+Design review
+=============
+
+Before any design work, the architecture of bocamp-sizer was given, with the
+statement of work, the locked limits and the help of the sign-off command, to
+reviewers who had no part in it. They worked concrete cases through it at the
+worst corner, with real loads and parasitics, and reported only the faults that
+they could show (R1 to R19). A second review read the plan and the
+specification without simulation and added four cases (S1 to S4).
+
+The table gives each finding with its failing case and the test or run that
+covers it. Where that test or run is not written yet, the finding stands in
+``signoff/pending`` as a ``review:NAME`` row, and that row is named instead.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 7 27 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1 Body effect and cascode headroom
+     - With M2 sized at Vsb = 0 and its body at VSS, the body effect raises its
+       threshold by 150 to 176 mV at Vx near 1 V. Vx falls to 0.85 V at tt and
+       0.75 V at slow_hot, which leaves about +8 dBm at the port at slow_hot
+       and no margin.
+     - high
+     - The tables carry a Vsb axis and M2 is sized at Vsb = Vx. VCG comes from
+       a diode-connected sg13_hv_nmos (M2B) at M2's current density on an rppd
+       resistor, so it tracks M2's threshold and body effect. Every headroom
+       budget subtracts the 0.29 V drop of the output inductor.
+     - ``tests/lut.test: lut-vsb-*`` (table against a direct operating point at
+       Vsb = 1 V) and ``tests/driver.test: driver-vx-*`` (predicted Vx against
+       the dc bench within 50 mV). The P1dB margin at slow_hot waits for the
+       op1db row and its bench.
+   * - R2 Command order and missing tables
+     - The five commands built only the sg13_lv_nmos tables, so ``opamp`` and
+       ``driver`` stopped on missing sg13_hv tables. The two commands also
+       needed each other's results, which left a stale netlist after one
+       ``make``.
+     - medium
+     - A command builds a missing table itself, and the sizing commands share
+       nothing but the tables. The ``gatebias`` load is a preset with a bound
+       on the CS gate capacitance, and ``driver`` reserves a fixed current for
+       the op-amp.
+     - ``tests/driver.test: driver-empty-folder`` (the commands in an empty
+       folder, then ``make`` twice)
+   * - R3 Miller fault that cannot fail cleanly
+     - Removing Cc from the op-amp params either crashes the writer or needs a
+       switch in the product. Cc = 0 is refused by ngspice and by the cmim
+       PCell.
+     - medium
+     - The fault patch must delete the Cc instance in the op-amp's netlist
+       writer and layout generator, so that both are rebuilt without it.
+     - ``review:miller_fault``
+   * - R4 Thick-oxide gate limit
+     - The device-voltage check held sg13_hv gates at 3.63 V, but the limit is
+       3.3 V (SG13G2 Process Specification, section 2.4). A switch gate driven
+       from VDD sees 3.465 V at fast_cold and would pass.
+     - medium
+     - The check must hold \|Vgs\| and \|Vgd\| of every sg13_hv device at 3.3 V
+       and its \|Vds\| at 5.3 V, and every terminal pair of an sg13_lv device
+       at 1.65 V (section 2.1). No gate is driven from the supply rail, and the
+       switches are sg13_lv_nmos devices driven with 1.2 V logic levels.
+     - ``review:device_voltages``
+   * - R5 Fault rows that sign-off never matches
+     - A fault whose target row is still pending is reported as
+       ``driver:faults:NAME``. The locked pending list held only
+       ``fault:NAME`` rows, which sign-off does not match, so the run ended
+       SIGNOFF FAIL.
+     - high
+     - The locked pending list holds ``driver:faults:*``.
+     - The first CI run ending SIGNOFF OPEN
+   * - R6 Phase margin read from a wrapped phase
+     - Without Cc the loop crosses unity near 1.3 GHz with about −18 ° of
+       margin, and 180 ° plus the wrapped phase reads 342 °, which passes. The
+       crossing lies near the 10 nH resonance at RFIN, where a search for the
+       first crossing can stop on a ripple.
+     - medium
+     - The loop post script must unwrap the phase, read the last unity
+       crossing and print a negative margin as negative.
+     - ``review:loop_phase``
+   * - R7 Thin-oxide drain stressed without bias
+     - With VCG from a divider on VDD and M1 off (IREF late or lost), Vx rises
+       to 1.65 V at tt and 1.75 V at fast_cold, above the 1.65 V limit of the
+       sg13_lv devices. The device check ran only in the two-tone bench, which
+       never sees this state.
+     - medium
+     - VCG comes from a mirrored copy of IREF, so it collapses when IREF is
+       absent. The device-voltage check must also run on a power-up bench and
+       on a dc run with IREF absent at fast_cold.
+     - ``review:bias_absent``
+   * - R8 Guard-ring check that passes without the op-amp ring
+     - The ring of the top cell encloses every active area of
+       ``bocamp_opamp``, so the check still passes after the
+       ``guard_ring_missing`` patch and the fault is not caught.
+     - medium
+     - The check must require a closed ring inside the hierarchy of
+       ``bocamp_opamp`` itself.
+     - ``review:guard_ring_scope``
+   * - R9 Tables without overlap and junction capacitance
+     - The OSDI values cgg, cgd and cdd are intrinsic. For a 10 µm
+       sg13_lv_nmos the model gives a cgg of 3.8 fF against 15.9 fF from an AC
+       run, and the tables predicted 0.15 pF at RFIN against 0.80 to 0.85 pF,
+       so a match built from them was wrong by about 5 times.
+     - high
+     - The tables store cgg + cgsol + cgdol, cgd + cgdol and
+       cdd + cgdol + cjd, and ``driver`` computes the match and feedback from
+       a short AC run of the sized cascode.
+     - ``tests/lut.test: lut-capacitance-*`` (Cgg, Cgd and Cdd against the
+       Y-parameters of an AC run)
+   * - R10 Replica at the wrong drain voltage
+     - With M1R at Vds = Vgs and M1 at Vx, the current ratio is 1.113 at tt,
+       1.041 at slow_hot and 1.173 at fast_cold. Trimmed at tt, M1 carries
+       17.06 mA at slow_hot and 19.24 mA at fast_cold, and 2.05 dB of the
+       2.5 dB gain margin is gone before input loss and extraction.
+     - high
+     - A wide-swing replica stack of M2R over M1R, with M2R's gate on VCG,
+       holds M1R at Vx. The follower of S1 is needed for this to work.
+     - ``tests/driver.test: driver-current-*`` (M1's current against the dc
+       bench within 2 %)
+   * - R11 Negative input conductance
+     - With the output match, the input conductance of the cascode is −1.24 to
+       −2.33 mS across the band and the corners. The loss of the 10 nH adds
+       only +0.82 mS, and the gate resonates with it near 1.76 GHz. S21 passes
+       an unstable stage, and K is only a stretch row.
+     - high
+     - The shunt feedback is sized from a simulated input admittance for
+       positive conductance from 0.1 to 10 GHz at every corner, and its gain
+       cost is charged to the budget.
+     - The sp bench prints ``gin_min_ms`` at every corner, and
+       ``signoff/driver.toml`` has the goal ``sp.gin_min_ms`` above 0.
+   * - R12 Supply budget without trim, second replica branch and mismatch
+     - The budget left out the second replica branch (0.9 mA). With a +15 %
+       top trim code the total reached 23.65 mA at tt, and the largest of 40
+       mismatch samples took it to 25.0 to 25.2 mA before the op-amp's offset.
+     - medium
+     - The VCG generator runs at a fraction of the replica current, the trim
+       spans −10 % to +7.5 %, and the budget carries a worst case of about
+       24 mA with the top code, mismatch and offset.
+     - ``tests/driver.test: driver-current-*`` (supply total against the dc
+       bench within 2 %). The 40-sample run at the trim extremes is
+       ``review:supply_budget``.
+   * - R13 Transient benches against the CI time
+     - One 300 ns two-tone run of the bare core took 27 s on two threads.
+       Three IMD3 levels and an eight-level P1dB sweep at three corners make 33
+       extracted runs, or 33 to 66 minutes, against the CI limit of 60
+       minutes.
+     - medium
+     - P1dB is one staircase transient per corner, IMD3 uses two levels and
+       every bench sets its ``minutes``. A whole run over 45 minutes is a
+       review item.
+     - ``review:ci_time`` (the time of each check, recorded from the first
+       whole run)
+   * - R14 Current spread out of reach by area
+     - The replica pair gives σ/mean of 3.0 % over 40 samples at N = 20 and
+       2.4 % at four times the area, against the 2 % stretch row.
+     - low
+     - No area is spent, because the σL and σW terms of the kit do not shrink
+       with area. A trim search in each dc sample is the route to the row,
+       and otherwise it is printed as missed with these figures.
+     - ``review:iq_spread``
+   * - R15 Op-amp sized without the input network
+     - In a loop model of ideal elements (gm2 of 15 mS, GBW of 80 MHz, Cc of
+       2 pF, 17 pF bypass) the margin falls from 61.4 ° with the preset alone
+       to 53.4 ° with the DC block, the shunt feedback, gm2 at −10 % and every
+       MIM at +10 %, below the 55 ° limit.
+     - high
+     - The ``gatebias`` preset must carry the DC block, the port and the
+       feedback branch at their bounds with every MIM at ±10 %, and
+       ``driver`` must stop when its match or feedback falls outside them.
+     - ``review:opamp_load``
+   * - R16 Trim switches that cannot pass the replica node
+     - With 1.2 V of gate drive, a 10 µm sg13_lv_nmos switch passing the
+       replica node (0.72 to 0.83 V) has 20 kΩ at tt, 107 kΩ at ss and 85 °C
+       and 19 MΩ at ss and −40 °C. A 2.5 % step of about 45 µA vanishes at
+       the slow corners.
+     - high
+     - The trim must switch legs of the IREF mirror, each switch in a source
+       leg at VSS with the whole 1.2 V as gate drive, and every fixed leg must
+       carry an identical switch held on. The gain-code switches follow the
+       same rule.
+     - ``review:trim_switches``
+   * - R17 Thick-oxide gate rating outside its stated length
+     - The 3.3 V gate rating of sg13_hv_nmos is stated for L of at least
+       0.6 µm (SG13G2 Process Specification, section 2.4). M2 was drawn at
+       0.45 µm, where it sees about 2.4 V from drain to gate at the P1dB drive
+       at fast_cold.
+     - medium
+     - M2 is drawn at L = 0.6 µm. No sg13_hv_nmos may be drawn shorter than
+       0.6 µm and no sg13_hv_pmos shorter than 0.5 µm (section 2.5), and the
+       device-voltage check must fail a shorter device.
+     - M2 drawn at L = 0.6 µm. The check is ``review:hv_length``.
+   * - R18 Tables without temperature
+     - Tables built from the model sections alone are at 27 °C. For M1
+       (200 µm, 18 mA, Vds = 1.0 V) at ss, gm is 101.3 mS at 27 °C against
+       92.5 mS at 85 °C, about 0.8 dB of the gain margin at slow_hot.
+     - medium
+     - Each section is built at the temperature of the specification corner
+       that uses it, and a table is kept for each section and temperature.
+     - ``tests/lut.test: lut-temperature-*`` (slow_hot table gm against a
+       direct operating point at 85 °C)
+   * - R19 Sign of the sideband asymmetry
+     - An ``asym_db`` of −2 dB meets a lone maximum of 0.5 dB.
+     - low
+     - The post script must print the magnitude of the difference.
+     - ``review:asym_sign``
+   * - S1 Replica cannot hold M1R at Vx
+     - M1R's gate was tied to M2R's drain near 0.8 V, so M1R's drain sat below
+       0.8 V with M2R in triode while M1 sat at Vx = 1.0 V. With gds/ID of 0.3
+       to 0.5 per volt (an estimate), M1 would carry 6 to 10 % (1.1 to
+       1.8 mA) too much, against 1 mA left in the 24 mA worst case.
+     - high
+     - An sg13_hv_nmos source follower (XMSF) is placed between M2R's drain
+       (VTOP) and M1R's gate (VREP), biased by a mirrored sink (XMN2). The
+       first operating point at tt, with sample sizes and before the sizing
+       command existed, gave 0.972 V at M1's drain and 0.947 V at M1R's
+       drain, with M1 at 20.1 times M1R's current.
+     - ``tests/driver.test: driver-current-*``, and
+       ``review:replica_follower_loop`` because the stability of the
+       follower loop is not yet checked by a transient.
+   * - S2 Thin-oxide gates driven high when IREF arrives late
+     - With VDD up and VCG at 0 V, IREF pushes 0.9 mA into the top of the
+       replica stack while the VCG generator charges 10 pF with about 0.2 mA
+       at most. The stack stays open for some 50 ns, its top node reaches
+       nearly VDD within a few ns, and M1R's gate (rated 1.65 V) follows. The
+       op-amp would take VBO and M1's gate past 1.65 V in about 17 ns.
+     - high
+     - Not built yet. The power-up bench must show the case, and the cure is
+       a change of structure. The review proposes to enable the replica
+       current only after VCG has settled, to hold VBO low until then and to
+       clamp M1R's gate below 1.65 V.
+     - ``review:iref_late_powerup``
+   * - S3 No 1.2 V source for the held-on switches
+     - Every fixed mirror leg carries an sg13_lv_nmos switch held on with
+       1.2 V of gate drive, but the only supply of the cell is VDD at 3.3 V,
+       and GAIN and TRIM may be low. A bench can hide this with an ideal
+       source, but the layout cannot. With IREF present and 1.2 V absent, the
+       fixed legs are open and the IREF node rises to the compliance limit of
+       its source.
+     - medium
+     - Not built yet. The switches come with the gain code and the trim
+       register. The review proposes a 1.2 V logic supply pin, a clamp on the
+       IREF node and a late 1.2 V case in the power-up bench.
+     - ``review:logic_supply``
+   * - S4 Gain code undefined
+     - The plan gives no steps, code order or switched device for the 2-bit
+       gain code. Switches under M1 degenerate it, and with gm near 0.1 S (an
+       estimate) 1 Ω of switch resistance costs 0.8 dB, while the budget
+       leaves 12.4 dB at slow_hot against the 12 dB limit. With the code read
+       the other way round, sign-off can pass at the fixture's code while a
+       user gets the lowest gain.
+     - high
+     - Not built yet. The gain of all four codes, the switched device and the
+       switch loss must be fixed in the budget, and the binding rows must run
+       at the full-gain code.
+     - ``review:gain_code_definition``
+
+Cases that held
+---------------
+
+Several budgets of the plan were recomputed and held:
+
+- IMD3 is near −60 dBc at 0 dBm per tone with an ideal gate drive, far inside
+  the −30 dBc limit.
+- Output P1dB stays above +10 dBm at slow_hot with an ideal gate drive and the
+  Q = 10 output match.
+- The gate-bias node impedance is 21 to 24 Ω at 10 MHz.
+- M1's peak Vds is 1.27 V at fast_cold under the two-tone drive, below the
+  1.65 V rating of the thin oxide.
+- 30 pF of MIM takes about 20,000 µm², half of the 40,000 µm² area stretch row.
+
+Two suspected faults proved not to be faults. The cascode still carries 95 %
+of the 36 mA class-A peak with its drain at 0.92 V, well below the lowest drain
+voltage of 1.50 V at slow_hot, so its knee is never reached. With Cc removed
+the loop keeps a margin of only 25.6 ° at 292 MHz, so the Miller fault is
+caught, provided that the loop bench sweeps past 300 MHz.
+
+Every case of the second review is a row of the table above.

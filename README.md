@@ -1,0 +1,59 @@
+# bocamp-sizer
+
+bocamp-sizer sizes, draws and signs off `bocamp_driver`, a linear cascode driver cell for a 1.8 to 2.3 GHz transmit chain on IHP SG13G2. The cell places a thin-oxide sg13_lv_nmos common-source device under a thick-oxide sg13_hv_nmos common-gate device. Its gate bias is set by a wide-swing replica and is to be held by an on-chip bias op-amp. The sizing tool `bocsize` is a Tcl 8.6 package run with tclsh. It builds gm/ID tables with ngspice, sizes the devices from them and writes SPICE netlists, xschem symbols and the params files from which KLayout draws the layout. The design follows the driver stage and interstage of "Design and implementation of a broadband, highly linear power amplifier for 4G mobile communication in a 0.11 µm CMOS process" (sections III and IV).
+
+## Set-up
+
+The project needs these tools:
+
+- tclsh 8.6
+- ngspice 45
+- KLayout 0.30, with the IHP SG13G2 kit (`ihp-sg13g2`) under `PDK_ROOT`
+- Magic and Netgen
+- `signoff`, the sign-off command installed on the machine (`signoff help`)
+
+From the top of the repository, build the tables, cells and layouts with
+
+    make
+
+and run the tests followed by `signoff run signoff/driver.toml` with
+
+    make check
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on the pending list `signoff/pending`. `.ci/run` installs what it needs and runs `make check`.
+
+## Commands
+
+Users drive the tool like this:
+
+    bocsize lut build -dev sg13_lv_nmos -corners {mos_tt mos_ss mos_ff}
+    bocsize tmodel -L1 0.45n -L2 2.65n -k 0.6 -Q 10 -C1 6p -C2 2p -f {1.8e9 1.95e9 2.3e9}
+    bocsize interstage -zg {2.767 -11.126} -L1 1.8n -C1 25p
+    bocsize opamp -topology two_stage -load gatebias -pm 60
+    bocsize driver -cs sg13_lv_nmos -cg sg13_hv_nmos -vdd 3.3 -idd 25m
+
+| command | purpose | state |
+|---|---|---|
+| `lut build` | gm/ID tables of one device at the given corners | available |
+| `driver` | cascode core, replica bias and match of the driver cell | available |
+| `tmodel` | transformer T-model of the reference paper | not built yet |
+| `interstage` | driver-to-main interstage match and its bias impedance | not built yet |
+| `opamp` | bias op-amp (Miller two-stage or folded cascode) | not built yet |
+
+A command that is not built yet stops with an error and a non-zero exit. The tool is started by `bin/bocsize`, and `doc/user_guide.rst` describes its use.
+
+The bias op-amp is not built yet. Until it is, the bench fixture holds VBO with a buffer that follows the replica voltage VREP. That stand-in is in the bench fixture only, never in the cell.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| `bin/`, `lib/bocsize/` | the `bocsize` tool |
+| `cells/` | generated netlists, symbols and params files |
+| `layout/` | KLayout layout generators |
+| `benches/` | ngspice testbenches and their shared fixture |
+| `checks/` | the project's own layout and device-voltage checks (not written yet) |
+| `signoff/` | sign-off configuration, locked limits and pending list |
+| `doc/` | user guide and design review |
+| `tests/` | test runner, own test cases, fixtures and fault patches |
+| `build/` | tables, GDS and run folders, never committed |
