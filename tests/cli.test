@@ -14,11 +14,11 @@ test cli-garbled-number {a garbled number is refused} -body {
 } -returnCodes error -result {driver -idd: '25x' is not a number}
 
 test cli-rejoin-braces {a brace list split by the shell is joined again} -body {
-    ::bocsize::rejoin [list -corners "{mos_tt" mos_ss "mos_ff}" -dev sg13_lv_nmos]
+    ::bocsize::rejoin [list -corners "\{mos_tt" mos_ss "mos_ff\}" -dev sg13_lv_nmos]
 } -result {-corners {mos_tt mos_ss mos_ff} -dev sg13_lv_nmos}
 
 test cli-rejoin-unclosed {an unclosed brace is refused} -body {
-    ::bocsize::rejoin [list -zg "{2.767" -11.126]
+    ::bocsize::rejoin [list -zg "\{2.767" -11.126]
 } -returnCodes error -match glob -result {*is not closed*}
 
 test cli-kit-version {the kit version comes from its changelog} -body {
