@@ -35,10 +35,10 @@ update-cells: cells
 views:
 	$(BOCSIZE) driver -views cells
 
-# layouts from the committed params
-layout: build/gds/bocamp_driver.gds
+# layouts from the committed params; one run writes both cells
+layout: build/gds/bocamp_cascode.gds build/gds/bocamp_driver.gds
 
-build/gds/bocamp_driver.gds: cells/bocamp_cascode.params.tcl cells/bocamp_driver.params.tcl $(wildcard layout/*.py)
+build/gds/bocamp_cascode.gds build/gds/bocamp_driver.gds &: cells/bocamp_cascode.params.tcl cells/bocamp_driver.params.tcl $(wildcard layout/*.py)
 	klayout -zz -r layout/generate.py -rd cell=all -rd params=cells -rd out=build/gds
 
 test:

@@ -20,6 +20,9 @@ set m2b_w 14.16
 set m2r_l 0.6
 set m2r_ng 8
 set m2r_w 56.64
+set mc_l 0.13
+set mc_ng 1
+set mc_w 10.0
 set mn0_l 1.0
 set mn0_ng 2
 set mn0_w 10.0
@@ -38,7 +41,7 @@ set mp1_w 180.0
 set mp2_l 1.0
 set mp2_ng 8
 set mp2_w 40.0
-set msf_l 0.6
+set msf_l 2.0
 set msf_ng 1
 set msf_w 5.0
 set rb_l 19.19

@@ -204,10 +204,15 @@ proc ::bocsize::driver::size_devices {cs cg vdd budget} {
         dict set sizes ${name}_ng $fingers
     }
 
-    # source follower of the replica
+    # source follower of the replica, long so that its pull-up stays weak
     dict set sizes msf_w 5.0
-    dict set sizes msf_l $m2_length
+    dict set sizes msf_l 2.0
     dict set sizes msf_ng 1
+
+    # two thin-oxide diodes hold VREP under the 1.65 V rating when IREF arrives before VCG is up
+    dict set sizes mc_w 10.0
+    dict set sizes mc_l $m1_length
+    dict set sizes mc_ng 1
     return $sizes
 }
 

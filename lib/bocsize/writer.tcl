@@ -79,7 +79,7 @@ proc ::bocsize::writer::cascode_spice {generator values} {
 }
 
 proc ::bocsize::writer::driver_spice {generator values} {
-    set transistors {mn0 mn1 mn2 mp0 mp1 mp2 m2b m2r m1r msf}
+    set transistors {mn0 mn1 mn2 mp0 mp1 mp2 m2b m2r m1r msf mc}
     set names {}
     foreach device $transistors {lappend names ${device}_w ${device}_l ${device}_ng}
     lappend names rb_w rb_l rf_w rf_l
@@ -110,6 +110,11 @@ proc ::bocsize::writer::driver_spice {generator values} {
         [mos XM2R "VTOP VCG XR VSS" sg13_hv_nmos $values m2r] \
         [mos XM1R "XR VREP VSS VSS" sg13_lv_nmos $values m1r] \
         [mos XMSF "VDD VTOP VREP VSS" sg13_hv_nmos $values msf]
+
+    # clamp of the replica gate while VCG is still rising at power-up
+    lappend lines \
+        [mos XMC1 "VREP VREP NC VSS" sg13_lv_nmos $values mc] \
+        [mos XMC2 "NC NC VSS VSS" sg13_lv_nmos $values mc]
 
     # bypass and compensation
     lappend lines \

@@ -1,0 +1,311 @@
+# Driver: bias network, bypass and feedback around the cascode
+
+import cascode
+from common import Box, Canvas, fail, finger_count, guard_ring, pad_size, say, snap, span
+from devices import MosBlock, Resistor, mim
+
+TRANSISTORS = ["mn0", "mn1", "mn2", "mp0", "mp1", "mp2", "m2b", "m2r", "m1r", "msf"]
+NAMES = ([prefix + suffix for prefix in TRANSISTORS for suffix in ("_w", "_l", "_ng")]
+         + ["rb_w", "rb_l", "rf_w", "rf_l"]
+         + [prefix + suffix for prefix in ("ct", "ccg", "cbo", "cf") for suffix in ("_w", "_l", "_count")])
+
+# name, model, prefix, drain, gate, source
+PMOS = [
+    ("XMP0", "sg13_hv_pmos", "mp0", "PB", "PB", "VDD"),
+    ("XMP1", "sg13_hv_pmos", "mp1", "VTOP", "PB", "VDD"),
+    ("XMP2", "sg13_hv_pmos", "mp2", "VCG", "PB", "VDD"),
+]
+NMOS = [
+    ("XMN0", "sg13_hv_nmos", "mn0", "IREF", "IREF", "VSS"),
+    ("XMN1", "sg13_hv_nmos", "mn1", "PB", "IREF", "VSS"),
+    ("XMN2", "sg13_hv_nmos", "mn2", "VREP", "IREF", "VSS"),
+    ("XM2B", "sg13_hv_nmos", "m2b", "VCG", "VCG", "VRB"),
+    ("XM2R", "sg13_hv_nmos", "m2r", "VTOP", "VCG", "XR"),
+    ("XMSF", "sg13_hv_nmos", "msf", "VDD", "VTOP", "VREP"),
+]
+THIN = [("XM1R", "sg13_lv_nmos", "m1r", "XR", "VREP", "VSS")]
+CLAMP = [
+    ("XMC1", "sg13_lv_nmos", "mc", "VREP", "VREP", "NC"),
+    ("XMC2", "sg13_lv_nmos", "mc", "NC", "NC", "VSS"),
+]
+CLAMP_NAMES = ["mc_w", "mc_l", "mc_ng"]
+
+# channel buses from the bottom up; VCG lowest, so its drop to the core crosses no other drop
+BUSES = ["VCG", "VSS", "VDD", "IREF", "PB", "VREP", "VRB", "XR", "VTOP", "NC"]
+BUS_WIDTH = {"VSS": 1.2, "VDD": 1.2}
+BUS_SPACE = 0.4
+GAP = 3.0
+MARGIN = 1.0
+UNITS_PER_ROW = 3
+
+
+# drop from TopMetal2 to a Metal4 bus, with no Metal3 on the way
+def riser(canvas, x, bus):
+    centre = Box(x, bus.cy - 1.0, x + 2.0, bus.cy + 1.0)
+    top = canvas.rect("TopMetal2", centre)
+    middle = canvas.rect("TopMetal1", centre.grown(-0.05))
+    low = pad_size("Metal5") / 2
+    plate = canvas.rect("Metal5", Box(centre.cx - low, bus.cy - low, centre.cx + low, bus.cy + low))
+    canvas.via("TopMetal1", top.overlap(middle))
+    canvas.via("Metal5", middle.overlap(plate))
+    canvas.via("Metal4", plate.overlap(bus))
+    return top
+
+
+# strap capacitor top plates on TopMetal2
+def top_strap(canvas, units, centre, height):
+    plates = span([unit["top"] for unit in units])
+    strap = canvas.rect("TopMetal2", Box(plates.x1, centre - height / 2, plates.x2, centre + height / 2))
+    for unit in units:
+        canvas.via("TopMetal1", unit["top"].overlap(strap))
+    return strap
+
+
+# place capacitor units in rows of three
+# Neighbouring units abut on their Metal5 plates, which joins the bottom plates and keeps the
+# MIM layers 1.2 um apart.
+def cap_rows(canvas, values, prefix, x, y):
+    count = finger_count(values, prefix + "_count")
+    rows = []
+    for first in range(0, count, UNITS_PER_ROW):
+        row = []
+        left = x
+        for index in range(first, min(count, first + UNITS_PER_ROW)):
+            unit = mim(canvas, values, prefix, left, y)
+            row.append(unit)
+            left = unit["plate"].x2
+        rows.append(row)
+        y = row[0]["plate"].y2
+    return rows
+
+
+def build(layout, core_values, values):
+    core = cascode.build(layout, core_values)
+    canvas = Canvas(layout, "bocamp_driver")
+    say("  bocamp_driver: cascode placed as subcell %s" % core.name)
+    parts = []
+
+    # draw the VREP clamp only when the sizing has one
+    given = [name for name in CLAMP_NAMES if name in values]
+    if given and len(given) < len(CLAMP_NAMES):
+        fail("bocamp_driver: params give %s but not all of %s" % (", ".join(given), ", ".join(CLAMP_NAMES)))
+    for name in given:
+        if not values[name] > 0:
+            fail("bocamp_driver: '%s' must be positive, got %g" % (name, values[name]))
+    thin = THIN + (CLAMP if given else [])
+    buses_used = BUSES if given else [net for net in BUSES if net != "NC"]
+    say("  bocamp_driver: %s" % ("with the VREP clamp XMC1, XMC2" if given else "no VREP clamp in the params"))
+
+    # place the feedback capacitors, their bottom plates on an RFIN strip below
+    feed_rows = cap_rows(canvas, values, "cf", 0.0, 5.0)
+    feed_units = [unit for row in feed_rows for unit in row]
+    feed_area = span([unit["plate"] for unit in feed_units])
+    feed = Box(feed_area.x1, 1.0, feed_area.x2, 5.0)
+    canvas.rect("Metal5", Box(feed.x1, feed.y1, feed.x2, feed.y2 + 0.1))
+    lid = min(unit["top"].y1 for unit in feed_units)
+    landing = canvas.rect("TopMetal1", Box(feed.x1, feed.y1, feed.x2, min(feed.y2 - 0.6, lid - 1.7)))
+    canvas.via("Metal5", landing)
+    canvas.via("TopMetal1", landing)
+    parts.append(feed_area)
+    first_plate = span([unit["top"] for unit in feed_rows[0]])
+
+    # place the core beside them, its RFIN pad level with the strip
+    xrf = Resistor(canvas, "XRF", values, "rf", False)
+    column = feed_area.x2 + 2.5
+    column_width = max(xrf.size[0], pad_size("TopMetal2"))
+    outline = core.outline
+    core_x = snap(column + column_width + 3.0 - outline.x1)
+    core_y = snap(feed.cy - core.ports["RFIN"].cy)
+    canvas.place(core.cell, core_x, core_y)
+    core_box = outline.moved(core_x, core_y)
+    band = core.bands[-1].moved(core_x, core_y)
+    core_ports = {name: box.moved(core_x, core_y) for name, box in core.ports.items()}
+    parts.append(core_box)
+
+    # stand XRF between them, NF at its foot and RFOUT at its head
+    # The NF strap keeps 5 um from the RFIN strip, as TM2.bR asks beside a long run of wide TopMetal2.
+    length = xrf.heads[1].cy - xrf.heads[0].cy
+    lowest = max(feed.y2 + 5.0, first_plate.y1 + 0.5)
+    foot = max(lowest + 1.0, band.cy - length)
+    if foot - 1.0 + 2.0 > first_plate.y2 - 0.5:
+        lowest = first_plate.y2 - 2.5
+    else:
+        lowest = foot - 1.0
+    xrf.place(snap(column + (column_width - xrf.size[0]) / 2), snap(foot - xrf.heads[0].cy), "TopMetal2")
+    foot_pad, head_pad = xrf.pads[0][-1], xrf.pads[1][-1]
+    highest = min(lowest + 6.0, first_plate.y2 - 0.5, head_pad.y1 - 2.0)
+    if highest < lowest + 2.0:
+        fail("bocamp_driver: XRF is too short to part its NF and RFOUT straps")
+    strap = top_strap(canvas, feed_rows[0], (lowest + highest) / 2, highest - lowest)
+    canvas.rect("TopMetal2", Box(strap.x1, strap.y1, foot_pad.x2, strap.y2))
+    canvas.rect("TopMetal2", Box(foot_pad.x1, min(foot_pad.y1, strap.y1), foot_pad.x2, max(foot_pad.y2, strap.y2)))
+    for row in feed_rows[1:]:
+        extra = top_strap(canvas, row, span([unit["top"] for unit in row]).cy, 4.0)
+        canvas.rect("TopMetal2", Box(strap.x1, strap.y1, strap.x1 + 3.0, extra.y2))
+    parts.append(xrf.bbox)
+
+    # join the XRF head to the core's RFOUT plane
+    link = band.x1 + 2.5
+    canvas.rect("TopMetal2", Box(head_pad.x1, head_pad.y1, link, head_pad.y2))
+    canvas.rect("TopMetal2", Box(link - 2.0, min(head_pad.y1, band.y1), link, max(head_pad.y2, band.y2)))
+    say("  bocamp_driver: feedback XRF and %d XCF units placed" % len(feed_units))
+
+    # stack the channel buses above the bottom row
+    bottom_top = max(box.y2 for box in parts + [head_pad])
+    y = bottom_top + GAP
+    buses = {}
+    for net in buses_used:
+        width = BUS_WIDTH.get(net, 0.8)
+        buses[net] = Box(0.0, y, 0.0, y + width)
+        y = snap(y + width + BUS_SPACE)
+    base = snap(y + 0.6)
+
+    # place the pmos over an ntap in one well
+    drops = []
+    blocks = []
+    x = 1.8
+    for name, model, prefix, drain, gate, source in PMOS:
+        block = MosBlock(canvas, name, model, values, prefix, {"d": drain, "g": gate, "s": source}, x, base + 2.0)
+        blocks.append(block)
+        drops += block.drops
+        x = snap(block.bbox.x2 + 1.2)
+    island = span([block.bbox for block in blocks])
+    tie_box = Box(0.3, base + 0.4, island.x2, base + 1.4)
+    canvas.pcell("ntap1", {"w": "%gu" % round(tie_box.width, 3), "l": "1u"}, tie_box.x1, tie_box.y1)
+    tie = canvas.stack("Metal1", "Metal3", Box(0.45, tie_box.y1 + 0.1, 1.05, tie_box.y2 - 0.1))[-1]
+    drops.append(("VDD", tie))
+
+    # add a second ntap over a tall island, for the 20 um latch-up reach
+    reach = max(block.active.y2 for block in blocks) - tie_box.y2
+    if reach > 15.0:
+        top_box = Box(0.3, island.y2 + 0.4, island.x2, island.y2 + 1.4)
+        canvas.pcell("ntap1", {"w": "%gu" % round(top_box.width, 3), "l": "1u"}, top_box.x1, top_box.y1)
+        canvas.rect("Metal1", Box(0.3, tie_box.y1, 1.1, top_box.y2))
+        tie_box = tie_box.joined(top_box)
+    well = span([island, tie_box.grown(0.8)])
+    canvas.rect("NWell", well)
+    canvas.rect("ThickGateOx", well)
+    parts.append(well)
+
+    # place the nmos over a ptap, the thin one apart from the thick oxide
+    start = snap(well.x2 + 2.0)
+    x = start + 1.6
+    for group, gap in ((NMOS, 1.2), (thin, 1.6)):
+        x = snap(x + gap - 1.2)
+        for name, model, prefix, drain, gate, source in group:
+            block = MosBlock(canvas, name, model, values, prefix, {"d": drain, "g": gate, "s": source}, x, base + 2.0)
+            blocks.append(block)
+            drops += block.drops
+            x = snap(block.bbox.x2 + gap)
+    tie_box = Box(start, base + 0.4, blocks[-1].bbox.x2, base + 1.4)
+    canvas.pcell("ptap1", {"w": "%gu" % round(tie_box.width, 3), "l": "1u"}, tie_box.x1, tie_box.y1)
+    tie = canvas.stack("Metal1", "Metal3", Box(start + 0.15, tie_box.y1 + 0.1, start + 0.75, tie_box.y2 - 0.1))[-1]
+    drops.append(("VSS", tie))
+    x = snap(x + 0.4)
+
+    # lay XRB along the row
+    xrb = Resistor(canvas, "XRB", values, "rb", True).place(x, base + 0.5, "Metal3")
+    drops += [("VRB", xrb.pads[0][-1]), ("VSS", xrb.pads[1][-1])]
+    parts += [block.bbox for block in blocks] + [xrb.bbox]
+    strip_right = xrb.bbox.x2
+    say("  bocamp_driver: %d transistors and XRB placed" % len(blocks))
+
+    # place the VTOP capacitor right of the row
+    rise_x = snap(strip_right + 1.0)
+    ct_rows = cap_rows(canvas, values, "ct", rise_x + 4.0, buses["VCG"].y1)
+    ct_units = [unit for row in ct_rows for unit in row]
+    ct_area = span([unit["plate"] for unit in ct_units])
+    parts.append(ct_area)
+
+    # draw the buses and drop each terminal onto its own
+    right = max(rise_x + 2.5, core_ports["VCG"].x2 + 1.0)
+    for net in buses_used:
+        buses[net] = canvas.rect("Metal4", Box(0.0, buses[net].y1, right, buses[net].y2))
+    for net, box in drops:
+        bus = buses[net]
+        drop = canvas.rect("Metal3", Box(box.x1, bus.y1, box.x2, box.y2))
+        canvas.via("Metal3", drop.overlap(bus))
+    vcg = core_ports["VCG"]
+    drop = canvas.rect("Metal3", Box(vcg.x1, vcg.y1, vcg.x2, buses["VCG"].y2))
+    canvas.via("Metal3", drop.overlap(buses["VCG"]))
+    canvas.via("Metal2", drop.overlap(vcg))
+
+    # feed the CT units from the VTOP bus
+    pad = riser(canvas, rise_x, buses["VTOP"])
+    for row in ct_rows:
+        plates = span([unit["top"] for unit in row])
+        height = min(10.0, plates.height - 1.0)
+        centre = min(max(pad.cy, plates.y1 + height / 2 + 0.5), plates.y2 - height / 2 - 0.5)
+        strap = top_strap(canvas, row, centre, height)
+        canvas.rect("TopMetal2", span([pad, Box(pad.x1, strap.y1, strap.x2, strap.y2)]))
+
+    # place the bypass capacitors above the row, VCG then VBO
+    row_top = max(box.y2 for box in parts)
+    ccg_rows = cap_rows(canvas, values, "ccg", 0.0, snap(row_top + GAP))
+    cbo_rows = cap_rows(canvas, values, "cbo", 0.0, ccg_rows[-1][0]["plate"].y2)
+    ccg_straps = []
+    for row in ccg_rows:
+        plates = span([unit["top"] for unit in row])
+        ccg_straps.append(top_strap(canvas, row, plates.cy, min(10.0, plates.height - 1.0)))
+    canvas.rect("TopMetal2", Box(ccg_straps[0].x1, ccg_straps[0].y1, ccg_straps[0].x1 + 3.0, ccg_straps[-1].y2))
+    pad = riser(canvas, 0.5, buses["VCG"])
+    canvas.rect("TopMetal2", Box(pad.x1, pad.y1, pad.x2, ccg_straps[0].y2))
+    cbo_straps = []
+    for row in cbo_rows:
+        plates = span([unit["top"] for unit in row])
+        cbo_straps.append(top_strap(canvas, row, plates.cy, min(10.0, plates.height - 1.0)))
+    canvas.rect("TopMetal2", Box(cbo_straps[0].x2 - 3.0, cbo_straps[0].y1, cbo_straps[0].x2, cbo_straps[-1].y2))
+    bypass = [unit for row in ccg_rows + cbo_rows for unit in row]
+    parts += [unit["plate"] for unit in bypass]
+    say("  bocamp_driver: %d XCT, %d XCCG and %d XCBO units placed"
+        % (len(ct_units), sum(len(row) for row in ccg_rows), sum(len(row) for row in cbo_rows)))
+
+    # ring the cell
+    frame = span(parts)
+    inner = frame.grown(MARGIN)
+    outer = guard_ring(canvas, inner)
+
+    # tie the bypass bottom plates to the ring on their near sides
+    for row in ccg_rows + cbo_rows + ct_rows:
+        plates = span([unit["plate"] for unit in row])
+        sides = []
+        if plates.x1 - inner.x1 < 5.0:
+            sides.append(Box(inner.x1 - 1.0, plates.cy - 2.0, inner.x1, plates.cy + 2.0))
+        if inner.x2 - plates.x2 < 5.0 or row in ct_rows:
+            sides.append(Box(inner.x2, plates.cy - 2.0, inner.x2 + 1.0, plates.cy + 2.0))
+        for side in sides:
+            canvas.rect("Metal5", span([side, Box(plates.x1 + 0.5, side.y1, plates.x2 - 0.5, side.y2)]))
+            canvas.stack("Metal1", "Metal5", side)
+
+    # tie the VSS bus and the core's ring to the outer ring
+    vss = buses["VSS"]
+    canvas.rect("Metal4", Box(inner.x1 - 1.0, vss.y1, vss.x2, vss.y2))
+    canvas.stack("Metal1", "Metal4", Box(inner.x1 - 1.0, vss.y1, inner.x1, vss.y2))
+    for x in (core_box.x1 + 2.0, core_box.x2 - 6.0):
+        canvas.rect("Metal1", Box(x, inner.y1 - 0.5, x + 4.0, core_box.y1 + 0.5))
+
+    # run the core's VSS bus down to the edge on Metal2 and Metal3
+    # The strap is 16 um wide, for the 18 mA drain current at 2 mA/um.
+    ground = core_ports["VSS"]
+    ground = Box(ground.cx - 8.0, outer.y1, ground.cx + 8.0, ground.y2)
+    for metal in ("Metal2", "Metal3"):
+        canvas.rect(metal, ground)
+    canvas.via("Metal2", Box(ground.x1, outer.y1, ground.x2, core_box.y1))
+    canvas.via("Metal1", Box(ground.x1, outer.y1, ground.x2, inner.y1))
+
+    # label the ports
+    canvas.rect("TopMetal2", Box(outer.x1, feed.y1, core_ports["RFIN"].x1 + 1.0, feed.y2))
+    canvas.pin("TopMetal2", "RFIN", Box(outer.x1, feed.y1, outer.x1 + 3.0, feed.y2))
+    rfout = Box(band.x2 - 2.0, band.y2 - min(band.height, 6.0), outer.x2, band.y2)
+    canvas.rect("TopMetal2", rfout)
+    canvas.pin("TopMetal2", "RFOUT", Box(outer.x2 - 3.0, rfout.y1, outer.x2, rfout.y2))
+    canvas.pin("TopMetal2", "VBO", cbo_straps[0])
+    for net in ("VDD", "IREF", "VREP"):
+        bus = buses[net]
+        canvas.rect("Metal4", Box(outer.x1, bus.y1, bus.x2, bus.y2))
+        canvas.pin("Metal4", net, Box(outer.x1, bus.y1, outer.x1 + 3.0, bus.y2))
+    canvas.pin("Metal3", "VSS", Box(ground.x1, outer.y1, ground.x2, outer.y1 + 2.0))
+
+    say("  bocamp_driver: %d devices placed, %.1f x %.1f um = %.0f um2"
+        % (canvas.devices, outer.width, outer.height, outer.width * outer.height))
+    return canvas

@@ -1,0 +1,61 @@
+# Build the bocamp layouts
+
+import os
+import sys
+import time
+
+# find the helpers beside this script, which klayout -r leaves off the path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import klayout.db as db
+
+import cascode
+import driver
+from common import LayoutError, read_params, say, write_gds
+
+CELLS = ["bocamp_cascode", "bocamp_driver"]
+
+
+# read a -rd name=value option
+def option(name, default):
+    value = globals().get(name)
+    return default if value in (None, "") else str(value)
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def main():
+    chosen = option("cell", "all")
+    params = option("params", "cells")
+    out = option("out", "build/gds")
+    cells = CELLS if chosen == "all" else [chosen]
+    for cell in cells:
+        if cell not in CELLS:
+            raise LayoutError("unknown cell '%s'; pick one of %s or all" % (cell, ", ".join(CELLS)))
+
+    # build each cell in a layout of its own
+    for cell in cells:
+        started = time.time()
+        say("%s: reading params" % cell)
+        layout = new_layout()
+        values = read_params(os.path.join(params, "bocamp_cascode.params.tcl"), cascode.NAMES)
+        if cell == "bocamp_cascode":
+            top = cascode.build(layout, values).cell
+        else:
+            extra = read_params(os.path.join(params, "bocamp_driver.params.tcl"), driver.NAMES)
+            top = driver.build(layout, values, extra).cell
+        write_gds(layout, top, os.path.join(out, cell + ".gds"))
+        say("%s: done in %.1f s" % (cell, time.time() - started))
+
+
+try:
+    main()
+except LayoutError as error:
+    sys.stderr.write("layout: error: %s\n" % error)
+    sys.stderr.flush()
+    sys.exit(1)
