@@ -221,9 +221,10 @@ Findings
        first operating point at tt, with sample sizes and before the sizing
        command existed, gave 0.972 V at M1's drain and 0.947 V at M1R's
        drain, with M1 at 20.1 times M1R's current.
-     - ``tests/driver.test: driver-current-*``, and
-       ``review:replica_follower_loop`` because the stability of the
-       follower loop is not yet checked by a transient.
+     - ``tests/driver.test: driver-current-*``. A 10 % IREF step on the sized
+       schematic settled without ringing at the three corners (a peak of 22
+       to 28 % over the final step, then a monotonic decay), but no committed
+       bench holds that yet, so ``review:replica_follower_loop`` stands.
    * - S2 Thin-oxide gates driven high when IREF arrives late
      - With VDD up and VCG at 0 V, IREF pushes 0.9 mA into the top of the
        replica stack while the VCG generator charges 10 pF with about 0.2 mA
@@ -231,11 +232,15 @@ Findings
        nearly VDD within a few ns, and M1R's gate (rated 1.65 V) follows. The
        op-amp would take VBO and M1's gate past 1.65 V in about 17 ns.
      - high
-     - Not built yet. The power-up bench must show the case, and the cure is
-       a change of structure. The review proposes to enable the replica
-       current only after VCG has settled, to hold VBO low until then and to
-       clamp M1R's gate below 1.65 V.
-     - ``review:iref_late_powerup``
+     - Fixed. A transient of the sized schematic at fast_cold, with VDD up in
+       1 µs and IREF 2 µs later, showed VREP at 2.20 V. The follower XMSF is
+       now 2 µm long, so its pull-up is weak, and two stacked sg13_lv_nmos
+       diodes (XMC1, XMC2) clamp VREP. They sit inside the replica loop, so
+       the settled VREP moved by under 1 mV. The peak is now 1.21 V at
+       fast_cold. Holding VBO low until VCG settles is left to the op-amp.
+     - ``benches/powerup.sp`` with five goals at 1.65 V in
+       ``signoff/driver.toml``, and the fault ``vrep_clamp_removed``
+       (1.67 V at tt and 1.89 V at fast_cold without the clamp).
    * - S3 No 1.2 V source for the held-on switches
      - Every fixed mirror leg carries an sg13_lv_nmos switch held on with
        1.2 V of gate drive, but the only supply of the cell is VDD at 3.3 V,
