@@ -36,10 +36,13 @@ views:
 	$(BOCSIZE) driver -views cells
 
 # layouts from the committed params; one run writes both cells
+# The kit's PCell library writes preprocessed modules under one fixed name in the
+# temporary folder, so parallel runs (fault builds) each get a folder of their own.
 layout: build/gds/bocamp_cascode.gds build/gds/bocamp_driver.gds
 
 build/gds/bocamp_cascode.gds build/gds/bocamp_driver.gds &: cells/bocamp_cascode.params.tcl cells/bocamp_driver.params.tcl $(wildcard layout/*.py)
-	klayout -zz -r layout/generate.py -rd cell=all -rd params=cells -rd out=build/gds
+	mkdir -p build/tmp/layout
+	TMPDIR=$(CURDIR)/build/tmp/layout klayout -zz -r layout/generate.py -rd cell=all -rd params=cells -rd out=build/gds
 
 test:
 	tclsh tests/run.tcl

@@ -17,7 +17,11 @@ IREF flows through M2R over M1R, each a fraction of its main device at the same
 L, with M2R's gate on VCG so that M1R works at the same drain voltage (Vx) as
 M1. A source follower (XMSF) drives M1R's gate from the top of the stack, and
 that gate voltage is brought out as VREP. When M1's gate is held at VREP, M1
-carries the replica current scaled by the device ratio.
+carries the replica current scaled by the device ratio. The follower is 2 µm
+long, and two stacked sg13_lv_nmos diodes (XMC1, XMC2) clamp VREP. When IREF
+arrives after VDD, the replica current reaches the stack before VCG has risen,
+and without the clamp VREP would pass the 1.65 V rating of the thin-oxide
+gates.
 
 The cell also contains the bypass capacitors of VCG, VBO and the top of the
 replica stack, and a shunt feedback of rppd in series with cap_cmim from RFOUT
@@ -177,9 +181,11 @@ Sign-off is run from the top of the repository with::
 
 which runs the tests and then ``signoff run signoff/driver.toml``. The
 configuration includes the locked limits in ``signoff/driver.limits.toml``,
-lists the cells and the dc and sp testbenches, and adds one goal of its own,
-``sp.gin_min_ms`` above 0, so that an input with negative conductance cannot
-pass the gain row. A whole run takes minutes. The report is written to
+lists the cells and the dc, sp and powerup testbenches, and adds rows of its
+own. The row ``gin`` holds ``sp.gin_min_ms`` above 0, so that an input with
+negative conductance cannot pass the gain row. The five ``powerup_*`` rows hold
+the peak voltages of M1 and M1R at 1.65 V while VDD ramps in 1 µs and IREF
+arrives 2 µs later. A whole run takes minutes. The report is written to
 ``build/signoff/driver/report.json``, and the last line of the output gives the
 verdict.
 

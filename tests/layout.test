@@ -4,6 +4,9 @@ source [file join [file dirname [info script]] common.tcl]
 if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /opt/pdk}
 set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
 
+# keep the kit's preprocessed PCell modules out of the shared temporary folder
+set ::env(TMPDIR) [scratch layout_tmp]
+
 # run the generator on one params folder
 proc generate {params out args} {
     cd $::root
