@@ -155,8 +155,10 @@ Findings
      - P1dB is one staircase transient per corner, IMD3 uses two levels and
        every bench sets its ``minutes``. A whole run over 45 minutes is a
        review item.
-     - ``review:ci_time`` (the time of each check, recorded from the first
-       whole run)
+     - The first whole ``signoff run`` of the built core took 91 s (drc 22 s,
+       lvs 4 s, pex 3 s, spec 36 s with 40 dc samples, faults 54 s). The
+       transient benches that the finding is about are not written yet, so
+       ``review:ci_time`` stands.
    * - R14 Current spread out of reach by area
      - The replica pair gives σ/mean of 3.0 % over 40 samples at N = 20 and
        2.4 % at four times the area, against the 2 % stretch row.
@@ -164,7 +166,9 @@ Findings
      - No area is spent, because the σL and σW terms of the kit do not shrink
        with area. A trim search in each dc sample is the route to the row,
        and otherwise it is printed as missed with these figures.
-     - ``review:iq_spread``
+     - The ``iq_spread`` row after extraction gave 2.69 % over 40 samples in
+       the first whole run. No trim search is written yet, so
+       ``review:iq_spread`` stands.
    * - R15 Op-amp sized without the input network
      - In a loop model of ideal elements (gm2 of 15 mS, GBW of 80 MHz, Cc of
        2 pF, 17 pF bypass) the margin falls from 61.4 ° with the preset alone
