@@ -89,7 +89,7 @@ proc ::bocsize::driver::run {args} {
     # predictions from the tables
     set predicted {}
     foreach corner {tt slow_hot fast_cold} {
-        dict set predicted $corner [predict_dc $cs $cg $corner $sizes $budget $resistor $vdd]
+        dict set predicted $corner [predict_dc $cs $cg $corner $sizes $budget $resistor]
     }
     check_headroom $predicted
 
@@ -198,8 +198,7 @@ proc ::bocsize::driver::size_devices {cs cg vdd budget} {
     foreach {name fingers} [list mn0 2 mn1 2 mn2 1 mp0 4 \
             mp1 [dict get $budget replica_legs] \
             mp2 [expr {int(round(4.0 * [dict get $budget generator] / $iref))}]] {
-        set unit [expr {$name in {mn0 mn1 mn2} ? 5.0 : 5.0}]
-        dict set sizes ${name}_w [expr {$fingers * $unit}]
+        dict set sizes ${name}_w [expr {$fingers * 5.0}]
         dict set sizes ${name}_l 1.0
         dict set sizes ${name}_ng $fingers
     }
@@ -598,7 +597,7 @@ proc ::bocsize::driver::load_line {budget} {
 }
 
 # DC prediction from the tables: mirrors, generator, cascode node
-proc ::bocsize::driver::predict_dc {cs cg corner sizes budget fit vdd_nominal} {
+proc ::bocsize::driver::predict_dc {cs cg corner sizes budget fit} {
     set spec [::bocsize::corner $corner]
     set vdd [dict get $spec vdd]
     set lv [dict get [tables $cs] $corner]
