@@ -8,7 +8,8 @@ CORNERS = {mos_tt mos_ss mos_ff}
 DEVICES = sg13_lv_nmos sg13_hv_nmos sg13_hv_pmos
 TOOL = $(wildcard lib/bocsize/*.tcl)
 VIEWS = bocamp_cascode.params.tcl bocamp_cascode.spice bocamp_cascode.sym \
-	bocamp_driver.params.tcl bocamp_driver.spice bocamp_driver.sym bocamp_match.spice
+	bocamp_driver.params.tcl bocamp_driver.spice bocamp_driver.sym bocamp_match.spice \
+	bocamp_driver.predicted
 
 .PHONY: all tables cells views layout test check signoff update-cells clean
 

@@ -79,7 +79,7 @@ proc ::bocsize::driver::run {args} {
     set corners {}
     foreach corner {tt slow_hot fast_cold} {
         ::bocsize::say "driver: admittance run at $corner"
-        dict set corners $corner [admittance_run [file join $work $corner] $corner $sizes $vdd]
+        dict set corners $corner [admittance_run [file join $work $corner] $corner $sizes $budget]
     }
 
     # shunt feedback and match
@@ -89,7 +89,7 @@ proc ::bocsize::driver::run {args} {
     # predictions from the tables
     set predicted {}
     foreach corner {tt slow_hot fast_cold} {
-        dict set predicted $corner [predict_dc $cs $cg $corner $sizes $budget $resistor]
+        dict set predicted $corner [predict_dc $cs $cg $corner $sizes $budget $resistor [dict get $design match]]
     }
     check_headroom $predicted
 
@@ -319,10 +319,11 @@ proc ::bocsize::driver::corner_header {corner} {
 }
 
 # operating point and two-port Y of the cell with ideal port blocks
-proc ::bocsize::driver::admittance_run {folder corner sizes vdd} {
+proc ::bocsize::driver::admittance_run {folder corner sizes budget} {
     variable bias_inductor
-    set spec [::bocsize::corner $corner]
-    set rbias [expr {2 * 3.14159265358979 * 1.95e9 * $bias_inductor / 10}]
+    variable feed_drop
+    set rbias [::bocsize::rf::inductor_resistance $bias_inductor]
+    set rfeed [expr {$feed_drop / [dict get $budget m1]}]
     set deck "* bocsize driver admittance run at $corner\n[corner_header $corner]"
     append deck [netlists $sizes 0]
     append deck "
@@ -333,7 +334,7 @@ EBUF vbo 0 vrep 0 1
 LB vbo nb $bias_inductor
 RB nb rfin $rbias
 LF vdd nf 1
-RF nf rfout 6
+RF nf rfout $rfeed
 CB1 rfin p1 1
 CB2 rfout p2 1
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
@@ -343,29 +344,19 @@ op
 let idd = -i(vdd)
 print v(rfin) v(xdut.x1.x) v(xdut.vcg) v(vrep) v(xdut.xr) v(xdut.vtop) idd > op.txt
 set wr_singlescale
-sp lin 21 1.8e9 2.3e9
-let y11r = real(Y_1_1)
-let y11i = imag(Y_1_1)
-let y12r = real(Y_1_2)
-let y12i = imag(Y_1_2)
-let y21r = real(Y_2_1)
-let y21i = imag(Y_2_1)
-let y22r = real(Y_2_2)
-let y22i = imag(Y_2_2)
-wrdata band.txt y11r y11i y12r y12i y21r y21i y22r y22i
-sp dec 20 1e8 1e10
-let y11r = real(Y_1_1)
-let y11i = imag(Y_1_1)
-let y12r = real(Y_1_2)
-let y12i = imag(Y_1_2)
-let y21r = real(Y_2_1)
-let y21i = imag(Y_2_1)
-let y22r = real(Y_2_2)
-let y22i = imag(Y_2_2)
-wrdata wide.txt y11r y11i y12r y12i y21r y21i y22r y22i
-.endc
-.end
 "
+    # the band for gain, the decade sweep for conductance and K
+    foreach {file sweep} {band.txt {lin 21 1.8e9 2.3e9} wide.txt {dec 20 1e8 1e10}} {
+        append deck "sp $sweep\n"
+        set columns {}
+        foreach term {1_1 1_2 2_1 2_2} {
+            set name y[string map {_ {}} $term]
+            append deck "let ${name}r = real(Y_$term)\nlet ${name}i = imag(Y_$term)\n"
+            lappend columns ${name}r ${name}i
+        }
+        append deck "wrdata $file $columns\n"
+    }
+    append deck ".endc\n.end\n"
     ::bocsize::ngspice $folder admittance $deck
     set op [::bocsize::read_file [file join $folder op.txt]]
     set dc {}
@@ -597,7 +588,7 @@ proc ::bocsize::driver::load_line {budget} {
 }
 
 # DC prediction from the tables: mirrors, generator, cascode node
-proc ::bocsize::driver::predict_dc {cs cg corner sizes budget fit} {
+proc ::bocsize::driver::predict_dc {cs cg corner sizes budget fit match} {
     set spec [::bocsize::corner $corner]
     set vdd [dict get $spec vdd]
     set lv [dict get [tables $cs] $corner]
@@ -633,9 +624,10 @@ proc ::bocsize::driver::predict_dc {cs cg corner sizes budget fit} {
     # replica branch current, then M1 from the replica ratio
     set ireplica [expr {$pdensity * [dict get $sizes mp1_w]}]
     set im1 [expr {$ireplica * [dict get $sizes m1_w] / [dict get $sizes m1r_w]}]
+    set rfeed [::bocsize::rf::inductor_resistance [dict get $match out_feed_l]]
     set vx 1.0
     for {set pass 0} {$pass < 8} {incr pass} {
-        set vd [expr {$vdd - $im1 * 6.0}]
+        set vd [expr {$vdd - $im1 * $rfeed}]
         set vgs2 [::bocsize::lut::vgs_for_density $hv [dict get $sizes m2_l] [expr {$im1 / [dict get $sizes m2_w]}] [expr {$vd - $vx}] $vx]
         set vx [expr {$vcg - $vgs2}]
     }

@@ -33,10 +33,13 @@ proc ::bocsize::rf::scale {a k} {list [expr {[lindex $a 0] * $k}] [expr {[lindex
 # lumped parts at one frequency
 proc ::bocsize::rf::omega {f} {variable pi; expr {2.0 * $pi * $f}}
 
-# inductor with its Q = 10 resistance fixed at band centre
-proc ::bocsize::rf::inductor_z {f l} {
+# inductor with its Q = 10 resistance fixed at band centre, DC included
+proc ::bocsize::rf::inductor_resistance {l} {
     variable center
-    list [expr {[omega $center] * $l / 10.0}] [expr {[omega $f] * $l}]
+    expr {[omega $center] * $l / 10.0}
+}
+proc ::bocsize::rf::inductor_z {f l} {
+    list [inductor_resistance $l] [expr {[omega $f] * $l}]
 }
 proc ::bocsize::rf::capacitor_z {f c} {list 0.0 [expr {-1.0 / ([omega $f] * $c)}]}
 
