@@ -22,15 +22,23 @@ sp lin 101 1.8e9 2.3e9
 let s21db = db(S_2_1)
 meas sp gain_min_db MIN s21db from=1.8e9 to=2.3e9
 
-* least Rollett K from 0.1 to 10 GHz
+* least K and mu, greatest |delta| from 0.1 to 10 GHz
 sp dec 50 1e8 1e10
+* stability figures
 let delta = S_1_1 * S_2_2 - S_1_2 * S_2_1
+let delta_magnitude = mag(delta)
 let k = (1 - mag(S_1_1) * mag(S_1_1) - mag(S_2_2) * mag(S_2_2) + mag(delta) * mag(delta)) / (2 * mag(S_1_2 * S_2_1))
-meas sp k_min MIN k from=1e8 to=1e10
+let mu = (1 - mag(S_1_1) * mag(S_1_1)) / (mag(S_2_2 - delta * conj(S_1_1)) + mag(S_1_2 * S_2_1))
+* Measure over the whole sweep, because its last point lands a little above 1e10 Hz
+* and to=1e10 would drop it.
+meas sp k_min MIN k
+meas sp delta_max MAX delta_magnitude
+meas sp mu_min MIN mu
+* end of stability figures
 
 * least input conductance at RFIN, from the unit-current copy
 ac dec 50 1e8 1e10
 let gin = real(1 / v(rfinb)) * 1000
-meas ac gin_min_ms MIN gin from=1e8 to=1e10
+meas ac gin_min_ms MIN gin
 .endc
 .end

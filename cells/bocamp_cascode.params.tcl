@@ -5,3 +5,5 @@ set m1_w 200.8
 set m2_l 0.6
 set m2_ng 160
 set m2_w 1132.8
+set rg_l 0.5
+set rg_w 20.0

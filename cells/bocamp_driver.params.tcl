@@ -46,5 +46,5 @@ set msf_ng 1
 set msf_w 5.0
 set rb_l 19.19
 set rb_w 1.0
-set rf_l 9.02
+set rf_l 38.42
 set rf_w 2.0

@@ -6,7 +6,9 @@ statement of work, the locked limits and the help of the sign-off command, to
 reviewers who had no part in it. They worked concrete cases through it at the
 worst corner, with real loads and parasitics, and reported only the faults that
 they could show (R1 to R19). A second review read the plan and the
-specification without simulation and added four cases (S1 to S4).
+specification without simulation and added four cases (S1 to S4). Findings E1
+to E4 come from simulations of the built core after RC extraction, and their
+figures are listed under "Figures after RC extraction".
 
 The table gives each finding with its failing case and the test or run that
 covers it. Where that test or run is not written yet, the finding stands in
@@ -157,6 +159,9 @@ Findings
        review item.
      - The first whole ``signoff run`` of the built core took 91 s (drc 22 s,
        lvs 4 s, pex 3 s, spec 36 s with 40 dc samples, faults 54 s). The
+       stage times add up to 119 s because signoff runs its checks side by
+       side on the machine's cores, so they overlap. A run of drc, lvs, pex
+       and spec alone on 6 cores reported 88 s of stage time in 74 s. The
        transient benches that the finding is about are not written yet, so
        ``review:ci_time`` stands.
    * - R14 Current spread out of reach by area
@@ -225,10 +230,14 @@ Findings
        first operating point at tt, with sample sizes and before the sizing
        command existed, gave 0.972 V at M1's drain and 0.947 V at M1R's
        drain, with M1 at 20.1 times M1R's current.
-     - ``tests/driver.test: driver-current-*``. A 10 % IREF step on the sized
-       schematic settled without ringing at the three corners (a peak of 22
-       to 28 % over the final step, then a monotonic decay), but no committed
-       bench holds that yet, so ``review:replica_follower_loop`` stands.
+     - ``tests/driver.test: driver-current-*``, and ``benches/irefstep.sp``
+       with the own row ``irefstep_overshoot``, which holds the overshoot of
+       M1's current after a 10 % IREF step at 13 % of the step (the
+       overshoot of a second-order loop with the 55 ° margin of the pm row).
+       The peak of 22 to 28 % seen earlier on the schematic is in VREP, not
+       in M1's current. The same step raises VCG slowly, which lifts the
+       drains of M1 and M1R together, and the replica loop answers by
+       lowering VREP.
    * - S2 Thin-oxide gates driven high when IREF arrives late
      - With VDD up and VCG at 0 V, IREF pushes 0.9 mA into the top of the
        replica stack while the VCG generator charges 10 pF with about 0.2 mA
@@ -269,11 +278,128 @@ Findings
        switch loss must be fixed in the budget, and the binding rows must run
        at the full-gain code.
      - ``review:gain_code_definition``
+   * - E1 Output instability after extraction
+     - After extraction the least K was −22.0 at 9.55 GHz at slow_hot, with
+       \|S22\| of 1.13 to 1.15 from 8 to 10 GHz. About 211 fF of wiring
+       coupled RFOUT to X (interleaved Metal3 trunks 0.4 µm apart, Metal2
+       straps 0.3 µm apart and a TopMetal2 RFOUT plane over the X trunks).
+       M2 is non-inverting, so that capacitance gives a negative output
+       conductance that grows with frequency. The schematic looked stable
+       because the kit's hv model adds its 35 Ω gate resistance once to the
+       single ``ng=160`` instance, about 100 times the resistance of the
+       drawn fingers.
+     - high
+     - The core is redrawn so that X and RFOUT meet only inside M2's rows: X
+       leaves every row to the left on its own bus, RFOUT to the right, and
+       the TopMetal2 RFOUT band lies above the last row. The coupling fell to
+       101 fF, nearly all of it in the rows' interleaved contact columns. The
+       netlist writer gives M2 one instance per finger, so the schematic
+       carries the drawn gate resistance, and a 10 Ω rppd (XRG, 20 µm by
+       0.5 µm) feeds M2's gates. ``driver`` sizes XRG and the shunt feedback
+       together in admittance runs that add 0.75 fF per M2 finger from RFOUT
+       to X, for K of at least 1.05 and \|Δ\| under 1 at every corner.
+       Both cells are extracted with wire resistance.
+     - The sp bench prints ``k_min``, ``delta_max`` and ``mu_min`` at every
+       corner, and the own row ``mu`` holds μ at 1 or more.
+       ``tests/stability.test`` checks the bench's own K, \|Δ\| and μ lines
+       against attenuators and an active two-port worked by hand, and
+       ``tests/driver.test: driver-rf-*`` checks the predicted gain, input
+       conductance and K against the sp bench with the same allowance.
+   * - E2 Replica tracking after RC extraction
+     - With wire resistance extracted, the supply current rose 7.1 % and M1's
+       current 7.7 % at tt (VBO up 22 mV). M1R's source sat 13.5 mV above
+       M1's sources, because the bias block's own return current (about
+       1.35 mA) ran along the 1.2 µm Metal4 VSS bus and round the Metal1
+       guard ring to the pin. MP1's source also sat 1.35 mV below MP0's on
+       the VDD bus at fast_cold.
+     - medium
+     - M1R's source leaves on a sense wire of its own that lands on the
+       core's VSS bus, where M1's sources return, and carries only M1R's
+       current. The bias block's VSS has a return of its own to the pin, and
+       the VDD bus is twice as wide.
+     - The dc bench prints ``im1_ma`` (M1's drain current through a probe in
+       the fixture's feed). The extracted cell agrees with the schematic
+       within 0.92 % in supply current and in M1's current at all three
+       corners, in the run listed below.
+   * - E3 Floating nets in the extracted driver
+     - The extracted ``bocamp_driver`` holds one floating net for every rppd
+       (XRF, XRB and now XRG). Each is the resistor's own body, which Magic
+       extracts as a node with coupling capacitance only (for XRF 0.52 fF to
+       NF, 0.33 fF to RFOUT, 0.21 fF to RFIN and about 10 fF to VSS), and
+       sign-off ties it to ground through 1e15 Ω.
+     - low
+     - Not removed. The body is the resistor itself, and no drawn wire can
+       give the extracted node a conductive path.
+     - ``miss:floating_nets``
+   * - E4 Planted CS width fault after the repair
+     - With M1 at half width the redrawn and damped stage still gives
+       12.02 dB at slow_hot, so the gain row passes by 0.02 dB and the
+       ``cs_width_halved`` fault is no longer caught. The feedback search
+       already stops at the feedback of the most gain, so no stronger design
+       is left to try.
+     - medium
+     - None. The design is not weakened to catch the fault.
+     - ``driver:faults:cs_width_halved``
+
+Figures after RC extraction
+---------------------------
+
+The figures below come from the change that redrew the core and added XRG,
+with both cells extracted with wire resistance. Gain, K, \|Δ\| and μ are from
+the sp bench and the currents and Vx from the dc bench, each run with
+``signoff sim`` at the nominal sample. The schematic columns use the same
+benches with ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - K
+     - \|Δ\|
+     - μ
+     - Supply (mA), schematic / extracted
+     - M1 (mA), schematic / extracted
+     - Vx (V), extracted
+   * - tt
+     - 17.25
+     - 1.551
+     - 0.840
+     - 1.0010
+     - 20.27 / 20.12
+     - 18.87 / 18.71
+     - 1.033
+   * - slow_hot
+     - 14.74
+     - 1.755
+     - 0.843
+     - 1.0012
+     - 19.80 / 19.66
+     - 18.42 / 18.29
+     - 1.109
+   * - fast_cold
+     - 19.53
+     - 1.415
+     - 0.837
+     - 1.0008
+     - 20.77 / 20.58
+     - 19.33 / 19.15
+     - 0.951
+
+μ stays near 1 at every corner because its least value is at 0.1 GHz, where
+the output match's series block leaves the output port nearly lossless
+(\|S22\| near 0.999). The schematic gives 19.33, 16.75 and 21.41 dB of gain at
+the three corners, so extraction costs about 2 dB. Where that loss goes has not
+been broken down. The largest supply current of the 40 mismatch samples at tt
+was 21.21 mA, and the σ/mean of the supply current was 2.63 %. The overshoot
+of M1's current after the 10 % IREF step was 0.13 % at tt, 0 at slow_hot and
+0.31 % at fast_cold.
 
 Cases that held
 ---------------
 
-Several budgets of the plan were recomputed and held:
+The reviewers recomputed several budgets of the plan with ideal elements, not
+with a project testbench, and these held:
 
 - IMD3 is near −60 dBc at 0 dBm per tone with an ideal gate drive, far inside
   the −30 dBc limit.

@@ -28,6 +28,16 @@ replica stack, and a shunt feedback of rppd in series with cap_cmim from RFOUT
 to RFIN. Every capacitor is a cap_cmim and every resistor an rppd. The matching
 inductors are outside the cell.
 
+M2's gates are fed from VCG through XRG, a short and wide rppd inside the core.
+It damps the common-gate stage at high frequency. M2 is non-inverting, so any
+capacitance from RFOUT back to its source node X is positive feedback, and with
+the gates held hard at VCG it gives a negative output conductance that grows
+with frequency. The core is drawn so that X and RFOUT meet only inside M2's
+rows: each row's source strap leaves to the left on an X bus, each drain strap
+to the right on an RFOUT bus, and the TopMetal2 RFOUT band lies above the last
+row. What remains is the coupling of the interleaved contact columns inside
+the rows (about 0.63 fF per finger).
+
 The bias op-amp is not in the cell yet. Until it is, VBO must be driven from
 outside the cell, and the testbenches drive it from VREP through a buffer that
 exists in the bench fixture only.
@@ -164,8 +174,28 @@ generator in its header. Do not edit these files, but change the sizing and run
 the command again.
 
 The command prints its predictions at each corner (M1's current and gm, Vx,
-VCG, the supply total, the least gain in the band, the least input conductance
-and the least Rollett K) and the supply budget at tt.
+VCG, the supply total, the least gain in the band, the least input
+conductance, the least Rollett K, the largest \|Δ\| and the least
+Edwards–Sinsky μ) and the supply budget at tt. The column "op Vx" is the
+cascode node voltage of the admittance run's operating point, a simulation,
+next to the table prediction in the column "Vx V".
+
+The gate resistor XRG and the shunt feedback are found by two nested searches.
+For each length of XRG, from the shortest, the command runs an admittance run
+of the sized cell at every corner and then tries each feedback resistor. It
+keeps the feedback that leaves the most gain with an input conductance of at
+least 0.5 mS, a Rollett K of at least 1.05 and a \|Δ\| under 1 at every
+corner, and it stops at the first XRG length for which such a feedback exists.
+Each search prints one line per candidate with its worst-corner figures.
+
+The admittance runs model M2 as it is drawn. The netlist writer gives M2 one
+instance per finger (``XM2_1`` to ``XM2_160``), each with the source and drain
+areas of the shared diffusion of its row. The kit's hv model adds its gate
+resistance once per instance, so a single instance with ``ng=160`` would carry
+about 100 times the gate resistance of the drawn fingers and hide the output
+instability. The admittance runs also add 0.75 fF per M2 finger from RFOUT to X
+for the wiring coupling that the drawn rows keep. That capacitor is in the
+sizing's own decks only, never in the cell.
 
 Every output file is written under a temporary name and then renamed, so a
 command that fails leaves no half-written file. A bad option, an unknown
@@ -181,11 +211,23 @@ Sign-off is run from the top of the repository with::
 
 which runs the tests and then ``signoff run signoff/driver.toml``. The
 configuration includes the locked limits in ``signoff/driver.limits.toml``,
-lists the cells and the dc, sp and powerup testbenches, and adds rows of its
-own. The row ``gin`` holds ``sp.gin_min_ms`` above 0, so that an input with
-negative conductance cannot pass the gain row. The five ``powerup_*`` rows hold
+lists the cells and the dc, sp, powerup and irefstep testbenches, and adds
+rows of its own. Both cells are extracted with wire resistance (``parasitics = "rc"``), so
+every figure of a sign-off run is an rc figure. The row ``gin`` holds
+``sp.gin_min_ms`` above 0, so that an input with negative conductance cannot
+pass the gain row. The row ``mu`` holds the least Edwards–Sinsky μ from 0.1 to
+10 GHz (``sp.mu_min``) at 1 or more, because μ alone decides unconditional
+stability, while the specification's K row also needs \|Δ\| under 1. The sp
+bench prints ``delta_max`` for that. Note that μ stays near 1.001 at 0.1 GHz,
+because the output match's series block makes the output port almost lossless
+there. The five ``powerup_*`` rows hold
 the peak voltages of M1 and M1R at 1.65 V while VDD ramps in 1 µs and IREF
-arrives 2 µs later. A whole run takes minutes. The report is written to
+arrives 2 µs later. The row ``irefstep_overshoot`` holds the overshoot of M1's
+current after a 10 % step of IREF at 13 % of the step, which is the overshoot
+of a second-order loop with the 55 ° margin of the pm row. The dc and irefstep
+benches take M1's drain current (``im1_ma``) from a 0 V probe in the feed of
+the output inductor, because a device probe cannot name M1 in the extracted
+netlist. A whole run takes minutes. The report is written to
 ``build/signoff/driver/report.json``, and the last line of the output gives the
 verdict.
 

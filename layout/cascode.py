@@ -2,10 +2,10 @@
 
 import math
 
-from common import Box, Canvas, fail, finger_count, guard_ring, pad_size, say, slit_bands, snap, span
-from devices import MosRow, finger_width, row_length, split
+from common import Box, Canvas, fail, finger_count, guard_ring, say, snap, span
+from devices import MosRow, Resistor, finger_width, row_length, split
 
-NAMES = ["m1_w", "m1_l", "m1_ng", "m2_w", "m2_l", "m2_ng"]
+NAMES = ["m1_w", "m1_l", "m1_ng", "m2_w", "m2_l", "m2_ng", "rg_w", "rg_l"]
 
 ROW_GAP = 1.2
 STACK_GAP = 2.0
@@ -14,6 +14,14 @@ TRUNK_SPACE = 0.4
 SIDE = 2.0
 BUS = 3.0
 MARGIN = 1.0
+SPINE = 1.0
+X_BUS = 3.0
+OUT_BUS = 4.0
+BUS_SPACE = 1.0
+BAND = 4.0
+
+# M2's source and drain straps lie over the channel, so keep them apart by more than the usual 0.3 um
+M2_STRAP_GAP = 1.0
 
 
 def build(layout, values):
@@ -38,8 +46,12 @@ def build(layout, values):
     # With 40 fingers each XM1 finger carries 0.45 mA of the 18 mA, and a 0.26 um Metal1 column is good for 0.36 mA.
     pairs1 = 2 if zone1 >= 3.0 else 1
 
-    # place the rows: M1 at the bottom, M2 above
-    left = SIDE + 1.5
+    # measure XRG, which stands left of the gate spine
+    xrg = Resistor(canvas, "XRG", values, "rg", True)
+    spine_x = snap(xrg.size[0] + 0.6)
+
+    # place the rows: M1 at the bottom, M2 above, right of the VCG spine and the X bus
+    left = spine_x + SPINE + BUS_SPACE + X_BUS + BUS_SPACE + 0.5
     width = max(width1, width2)
     x1 = snap(left + (width - width1) / 2)
     x2 = snap(left + (width - width2) / 2)
@@ -51,48 +63,45 @@ def build(layout, values):
     y = snap(lower[-1].top + STACK_GAP + 0.6)
     upper = []
     for fingers in split(fingers2, rows2):
-        upper.append(MosRow(canvas, "XM2", "sg13_hv_nmos", fingers, finger2, length2, x2, y))
-        y = snap(y + zone2 + ROW_GAP)
+        upper.append(MosRow(canvas, "XM2", "sg13_hv_nmos", fingers, finger2, length2, x2, y, 1, M2_STRAP_GAP))
+        y = snap(y + zone2 + ROW_GAP + 0.6)
     oxide = span([row.oxide for row in upper])
     canvas.rect("ThickGateOx", oxide)
     say("  bocamp_cascode: XM1 in %d row(s), XM2 in %d row(s)" % (rows1, rows2))
 
-    # lay Metal3 trunks across the rows: even ones carry X, odd ones VSS below and RFOUT above
+    # double every XM2 strap on Metal3
+    for row in upper:
+        for strap in row.sources + row.drains:
+            canvas.rect("Metal3", strap)
+            canvas.via("Metal2", strap)
+
+    # lay Metal3 trunks over XM1 only: even ones carry X up to the first XM2 row, odd ones VSS down
     area1 = span([row.source for row in lower] + [row.drain for row in lower])
-    area2 = span([row.source for row in upper] + [row.drain for row in upper])
-    start = min(area1.x1, area2.x1)
-    stop = max(area1.x2, area2.x2)
     pitch = TRUNK + TRUNK_SPACE
-    count = int((stop - start + TRUNK_SPACE) / pitch)
-    offset = snap(start + (stop - start - (count * pitch - TRUNK_SPACE)) / 2)
+    count = int((area1.width + TRUNK_SPACE) / pitch)
+    if count < 2:
+        fail("bocamp_cascode: XM1 is too short for an X and a VSS trunk")
+    offset = snap(area1.x1 + (area1.width - (count * pitch - TRUNK_SPACE)) / 2)
     gate1 = span([row.gate for row in lower])
     bus = Box(0, gate1.y1 - 0.5 - BUS, 0, gate1.y1 - 0.5)
-    trunks = {"X": [], "VSS": [], "RFOUT": []}
+    trunks = {"X": [], "VSS": []}
     for index in range(count):
         tx1 = snap(offset + index * pitch)
         tx2 = tx1 + TRUNK
-        reaches = tx2 > area1.x1 and tx1 < area1.x2
         if index % 2 == 0:
-            bottom = lower[0].drain.y1 if reaches else upper[0].source.y1
-            trunks["X"].append(canvas.rect("Metal3", Box(tx1, bottom, tx2, upper[-1].source.y2)))
+            trunks["X"].append(canvas.rect("Metal3", Box(tx1, lower[0].drain.y1, tx2, upper[0].source.y2)))
         else:
-            if reaches:
-                trunks["VSS"].append(canvas.rect("Metal3", Box(tx1, bus.y1, tx2, lower[-1].source.y2)))
-            trunks["RFOUT"].append(canvas.rect("Metal3", Box(tx1, upper[0].drain.y1, tx2, upper[-1].drain.y2)))
+            trunks["VSS"].append(canvas.rect("Metal3", Box(tx1, bus.y1, tx2, lower[-1].source.y2)))
 
-    # double the X and VSS trunks on Metal4 up to the first M2 row
-    # There they carry the whole drain current, 18 mA, and Metal3 alone is good for 2 mA/um.
-    # Past the first row the X current has split, and Metal4 would only couple X to the RFOUT stacks.
+    # double the trunks on Metal4, since each carries its share of the whole 18 mA
     for net in ("X", "VSS"):
         for trunk in trunks[net]:
-            doubled = Box(trunk.x1, trunk.y1, trunk.x2, min(trunk.y2, upper[0].source.y2))
-            canvas.rect("Metal4", doubled)
-            canvas.via("Metal3", doubled)
+            canvas.rect("Metal4", trunk)
+            canvas.via("Metal3", trunk)
 
     # cut down where a trunk crosses a strap of its own net
-    straps = {"X": [box for row in lower for box in row.drains] + [box for row in upper for box in row.sources],
-              "VSS": [box for row in lower for box in row.sources],
-              "RFOUT": [box for row in upper for box in row.drains]}
+    straps = {"X": [box for row in lower for box in row.drains],
+              "VSS": [box for row in lower for box in row.sources]}
     for net, boxes in trunks.items():
         for trunk in boxes:
             for strap in straps[net]:
@@ -100,8 +109,41 @@ def build(layout, values):
                 if overlap:
                     canvas.via("Metal2", overlap.grown(-0.01), optional=True)
 
+    # run the X bus up the left side and join every XM2 source strap to it
+    area2 = span([row.source for row in upper] + [row.drain for row in upper])
+    x_bus = Box(spine_x + SPINE + BUS_SPACE, upper[0].source.y1, spine_x + SPINE + BUS_SPACE + X_BUS, upper[-1].source.y2)
+    for row in upper:
+        for strap in row.sources:
+            reach = Box(x_bus.x1, strap.y1, strap.x1 + 0.5, strap.y2)
+            canvas.rect("Metal2", reach)
+            canvas.rect("Metal3", reach)
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        canvas.rect(metal, x_bus)
+    canvas.via("Metal2", x_bus)
+    canvas.via("Metal3", x_bus)
+
+    # run the RFOUT bus up the right side and join every XM2 drain strap to it
+    out_x = snap(area2.x2 + BUS_SPACE)
+    band_y = snap(max(row.bbox.y2 for row in upper) + BUS_SPACE)
+    out_bus = Box(out_x, upper[0].drain.y1, out_x + OUT_BUS, band_y + BAND)
+    for row in upper:
+        for strap in row.drains:
+            reach = Box(strap.x2 - 0.5, strap.y1, out_bus.x2, strap.y2)
+            canvas.rect("Metal2", reach)
+            canvas.rect("Metal3", reach)
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        canvas.rect(metal, out_bus)
+    canvas.via("Metal2", out_bus)
+    canvas.via("Metal3", out_bus)
+
+    # lay the TopMetal2 RFOUT band above the last XM2 row, clear of every X wire
+    band = Box(0.0, band_y, out_bus.x2, band_y + BAND)
+    canvas.stack("Metal4", "TopMetal2", Box(out_bus.x1, band.y1, out_bus.x2, band.y2))
+    canvas.rect("TopMetal2", band)
+    canvas.bands = [band]
+
     # run the VSS bus on Metal1 to Metal3 along the ring's bottom side
-    frame = span([row.bbox for row in lower + upper] + [area1, area2]).grown(MARGIN)
+    frame = span([row.bbox for row in lower + upper] + [area1, area2, out_bus, band]).grown(MARGIN)
     frame = Box(0, frame.y1, frame.x2, frame.y2)
     bus = Box(frame.x1, bus.y1, frame.x2, bus.y2)
     for metal in ("Metal1", "Metal2", "Metal3"):
@@ -109,34 +151,24 @@ def build(layout, values):
     canvas.via("Metal1", bus)
     canvas.via("Metal2", bus)
 
-    # stack each RFOUT trunk up to a TopMetal2 plane over M2
-    plane = Box(start, upper[0].drain.y1, stop, upper[-1].drain.y2)
-    size = pad_size("TopMetal1")
-    bands = slit_bands(plane)
-    canvas.bands = []
-    for band in bands:
-        covered = band
-        for trunk in trunks["RFOUT"]:
-            y = max(trunk.y1, band.y1 + 0.1)
-            while y + size <= min(trunk.y2, band.y2 - 0.1) + 1e-6:
-                pads = canvas.stack("Metal3", "TopMetal2", Box(trunk.x1, y, trunk.x2, y + size))
-                covered = covered.joined(pads[-1])
-                y = snap(y + size + 2.0)
-        canvas.bands.append(canvas.rect("TopMetal2", covered))
-    if len(bands) > 1:
-        canvas.rect("TopMetal2", Box(plane.x2 - 5.0, plane.y1, plane.x2, plane.y2))
-
-    # gather the M2 gates on a VCG spine at the left
-    spine = Box(0.0, upper[0].gate.y1, 1.0, upper[-1].gate.y2)
+    # gather the M2 gates on a spine at the left
+    spine = Box(spine_x, upper[0].gate.y1, spine_x + SPINE, upper[-1].gate.y2)
     canvas.rect("Metal1", spine)
     canvas.rect("Metal2", spine)
     canvas.via("Metal1", spine)
     for row in upper:
         row.gate_out(spine.x1)
 
+    # feed the spine from VCG through XRG, its right head on the spine
+    if xrg.size[1] > spine.height:
+        fail("bocamp_cascode: XRG is %.1f um wide, taller than the %.1f um gate spine" % (xrg.size[1], spine.height))
+    xrg.place(0.0, snap(spine.cy - xrg.size[1] / 2), "Metal2")
+    near = xrg.pads[1][0]
+    canvas.rect("Metal1", Box(near.x1, near.y1, spine.x1 + 0.5, near.y2))
+    far = xrg.pads[0][-1]
+
     # take the M1 gate up to TopMetal2 left of the row
-    stack_right = min([area1.x1] + [trunk.x1 for trunk in trunks["X"] + trunks["VSS"]
-                                     if trunk.y1 < lower[-1].top]) - 0.6
+    stack_right = min([area1.x1] + [trunk.x1 for trunk in trunks["X"] + trunks["VSS"]]) - 0.6
     stack = Box(stack_right - SIDE, gate1.y1, stack_right, gate1.y1 + SIDE)
     if stack.x1 < 0:
         fail("bocamp_cascode: no room left of XM1 for the RFIN stack")
@@ -151,14 +183,14 @@ def build(layout, values):
     outer = guard_ring(canvas, inner)
     canvas.rect("Metal1", Box(inner.x1, bus.y1, inner.x2, inner.y1))
 
-    # bring the VCG spine out over the ring's top side, where the driver picks it up
-    canvas.rect("Metal2", Box(spine.x1, spine.y2 - 1.0, spine.x2, outer.y2))
+    # bring VCG out over the ring's top side, where the driver picks it up
+    riser = canvas.rect("Metal2", Box(far.x1, far.y1, far.x2, outer.y2))
 
     # label the ports
     canvas.ports = {
         "RFIN": Box(outer.x1, pads[-1].y1, pads[-1].x2, pads[-1].y2),
-        "RFOUT": Box(bands[-1].x1, bands[-1].y2 - 2.0, bands[-1].x2, bands[-1].y2),
-        "VCG": Box(spine.x1, outer.y2 - 1.0, spine.x2, outer.y2),
+        "RFOUT": Box(band.x1, band.y2 - 2.0, band.x2, band.y2),
+        "VCG": Box(riser.x1, outer.y2 - 1.0, riser.x2, outer.y2),
         "VSS": Box(bus.x1, bus.y1, bus.x2, bus.y2),
     }
     canvas.pin("TopMetal2", "RFIN", canvas.ports["RFIN"])

@@ -29,7 +29,7 @@ def finger_width(name, width, fingers):
 # (sources below drains), the gate strap under the row on poly and Metal1
 class MosRow:
 
-    def __init__(self, canvas, name, model, fingers, finger, length, x, y, pairs=1):
+    def __init__(self, canvas, name, model, fingers, finger, length, x, y, pairs=1, gap=0.3):
         if model not in KINDS:
             fail("%s: no layout for model %s" % (name, model))
         params = {"w": microns(finger * fingers), "l": microns(length), "ng": fingers}
@@ -60,12 +60,12 @@ class MosRow:
         # strap sources and drains on Metal2, in bands from the bottom up
         # More than one pair of bands shortens the Metal1 run from each contact to its cut.
         bands = 2 * pairs
-        height = snap_down((zone - (bands - 1) * 0.3) / bands)
+        height = snap_down((zone - (bands - 1) * gap) / bands)
         left = self.stripes[0].x1
         right = self.stripes[-1].x2
         self.sources, self.drains = [], []
         for band in range(bands):
-            y1 = snap(bottom + band * (height + 0.3))
+            y1 = snap(bottom + band * (height + gap))
             strap = canvas.rect("Metal2", Box(left, y1, right, top if band == bands - 1 else y1 + height))
             (self.sources if band % 2 == 0 else self.drains).append(strap)
         for index, stripe in enumerate(self.stripes):

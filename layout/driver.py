@@ -31,12 +31,18 @@ CLAMP = [
 CLAMP_NAMES = ["mc_w", "mc_l", "mc_ng"]
 
 # channel buses from the bottom up; VCG lowest, so its drop to the core crosses no other drop
+# VDD is drawn twice as wide because MP1 sits further from the pin than MP0, and any drop
+# between their sources scales the replica current.
 BUSES = ["VCG", "VSS", "VDD", "IREF", "PB", "VREP", "VRB", "XR", "VTOP", "NC"]
-BUS_WIDTH = {"VSS": 1.2, "VDD": 1.2}
+BUS_WIDTH = {"VSS": 1.2, "VDD": 2.4}
 BUS_SPACE = 0.4
 GAP = 3.0
 MARGIN = 1.0
 UNITS_PER_ROW = 3
+
+# sources tied to the core's VSS bus by a sense wire of their own, under the channel buses
+SENSED = ["XM1R"]
+SENSE_WIDTH = 3.0
 
 
 # drop from TopMetal2 to a Metal4 bus, with no Metal3 on the way
@@ -150,9 +156,11 @@ def build(layout, core_values, values):
     canvas.rect("TopMetal2", Box(link - 2.0, min(head_pad.y1, band.y1), link, max(head_pad.y2, band.y2)))
     say("  bocamp_driver: feedback XRF and %d XCF units placed" % len(feed_units))
 
-    # stack the channel buses above the bottom row
+    # stack the sense track and the channel buses above the bottom row
     bottom_top = max(box.y2 for box in parts + [head_pad])
     y = bottom_top + GAP
+    sense = Box(0.0, y, 0.0, y + SENSE_WIDTH)
+    y = snap(y + SENSE_WIDTH + BUS_SPACE)
     buses = {}
     for net in buses_used:
         width = BUS_WIDTH.get(net, 0.8)
@@ -190,12 +198,17 @@ def build(layout, core_values, values):
     # place the nmos over a ptap, the thin one apart from the thick oxide
     start = snap(well.x2 + 2.0)
     x = start + 1.6
+    sensed = []
     for group, gap in ((NMOS, 1.2), (thin, 1.6)):
         x = snap(x + gap - 1.2)
         for name, model, prefix, drain, gate, source in group:
             block = MosBlock(canvas, name, model, values, prefix, {"d": drain, "g": gate, "s": source}, x, base + 2.0)
             blocks.append(block)
-            drops += block.drops
+            if name in SENSED:
+                sensed.append(block)
+                drops += [(net, box) for net, box in block.drops if net != source]
+            else:
+                drops += block.drops
             x = snap(block.bbox.x2 + gap)
     tie_box = Box(start, base + 0.4, blocks[-1].bbox.x2, base + 1.4)
     canvas.pcell("ptap1", {"w": "%gu" % round(tie_box.width, 3), "l": "1u"}, tie_box.x1, tie_box.y1)
@@ -217,8 +230,16 @@ def build(layout, core_values, values):
     ct_area = span([unit["plate"] for unit in ct_units])
     parts.append(ct_area)
 
+    # find room right of the core for the sense wire and the bias return
+    # Only the VCG and VSS drops reach below the VSS bus, so the return steps past those.
+    sense_x = snap(core_box.x2 + 1.0)
+    return_x = snap(sense_x + SENSE_WIDTH + 1.0)
+    for net, box in sorted(drops, key=lambda drop: drop[1].x1):
+        if net in ("VCG", "VSS") and box.x2 + 0.5 > return_x and box.x1 - 0.5 < return_x + SENSE_WIDTH:
+            return_x = snap(box.x2 + 0.5)
+
     # draw the buses and drop each terminal onto its own
-    right = max(rise_x + 2.5, core_ports["VCG"].x2 + 1.0)
+    right = max(rise_x + 2.5, core_ports["VCG"].x2 + 1.0, return_x + SENSE_WIDTH)
     for net in buses_used:
         buses[net] = canvas.rect("Metal4", Box(0.0, buses[net].y1, right, buses[net].y2))
     for net, box in drops:
@@ -229,6 +250,23 @@ def build(layout, core_values, values):
     drop = canvas.rect("Metal3", Box(vcg.x1, vcg.y1, vcg.x2, buses["VCG"].y2))
     canvas.via("Metal3", drop.overlap(buses["VCG"]))
     canvas.via("Metal2", drop.overlap(vcg))
+
+    # tie the sensed sources to the core's VSS bus, down the right of the core
+    # The sense wire carries XM1R's current alone and lands on the bus that M1's sources return to,
+    # so the bias block's return drop stays out of VREP. Each source strap leaves on Metal2, which
+    # is free under the row, because the 0.5 um source trunk would add several millivolts.
+    core_vss = core_ports["VSS"]
+    descent = Box(sense_x, core_vss.y1, sense_x + SENSE_WIDTH, sense.y2)
+    straps = [block.rows[0].sources[0] for block in sensed]
+    track = canvas.rect("Metal4", Box(min(strap.x1 for strap in straps), sense.y1, descent.x2, sense.y2))
+    for strap in straps:
+        canvas.rect("Metal2", Box(strap.x1, track.y1, strap.x2, strap.y2))
+        pad = canvas.rect("Metal3", Box(strap.x1, track.y1, strap.x2, track.y2))
+        canvas.via("Metal2", pad)
+        canvas.via("Metal3", pad)
+    canvas.rect("Metal3", descent)
+    canvas.via("Metal3", descent.overlap(track))
+    canvas.rect("Metal3", Box(core_vss.x2 - 2.0, core_vss.y1, descent.x2, core_vss.y2))
 
     # feed the CT units from the VTOP bus
     pad = riser(canvas, rise_x, buses["VTOP"])
@@ -292,6 +330,14 @@ def build(layout, core_values, values):
         canvas.rect(metal, ground)
     canvas.via("Metal2", Box(ground.x1, outer.y1, ground.x2, core_box.y1))
     canvas.via("Metal1", Box(ground.x1, outer.y1, ground.x2, inner.y1))
+
+    # return the bias block's VSS to the pin, under the core
+    # The ring also carries part of the core's 18 mA, so the bias current gets a path of its own.
+    back = canvas.rect("Metal3", Box(return_x, outer.y1, return_x + SENSE_WIDTH, vss.y2))
+    foot = canvas.rect("Metal4", Box(ground.x1, outer.y1, back.x2, snap(core_box.y1 - 0.3)))
+    canvas.via("Metal3", foot.overlap(ground))
+    canvas.via("Metal3", foot.overlap(back))
+    canvas.via("Metal3", back.overlap(vss))
 
     # label the ports
     canvas.rect("TopMetal2", Box(outer.x1, feed.y1, core_ports["RFIN"].x1 + 1.0, feed.y2))

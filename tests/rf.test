@@ -17,6 +17,57 @@ test rf-negative-pad {a negative conductance gives K of -1 as worked out on pape
     rounded [list [::bocsize::rf::mag [lindex $s 0]] [::bocsize::rf::mag [lindex $s 3]] [::bocsize::rf::mag [lindex $s 2]] [::bocsize::rf::rollett $s]]
 } -result {1.0000 3.0000 2.0000 -1.0000}
 
+# stability figures: a matched pad with S21 = 1/2 has delta = -1/4, K = 17/8 and mu = 4
+proc stability {s} {
+    set figures [rounded [list {*}[::bocsize::rf::delta $s] [::bocsize::rf::rollett $s] [::bocsize::rf::mu $s]]]
+    puts "  delta [lrange $figures 0 1], K [lindex $figures 2], mu [lindex $figures 3]"
+    return $figures
+}
+
+test rf-stability-matched-pad {a 150, 37.5, 150 ohm pi pad gives delta, K and mu worked out on paper} -body {
+    set shunt [::bocsize::rf::shunt [list [expr {1.0 / 150}] 0]]
+    stability [::bocsize::rf::abcd_to_s [::bocsize::rf::chain $shunt [::bocsize::rf::series {37.5 0}] $shunt]]
+} -result {-0.2500 0.0000 2.1250 4.0000}
+
+# the L pad above: S11 1/5, S22 -1/5, S21 2/5, so delta -1/5 and mu 3
+test rf-stability-l-pad {an L pad gives delta and mu worked out on paper} -body {
+    stability [::bocsize::rf::abcd_to_s [::bocsize::rf::chain [::bocsize::rf::series {50 0}] [::bocsize::rf::shunt {0.02 0}]]]
+} -result {-0.2000 0.0000 3.0000 3.0000}
+
+# series 50 ohm then a shunt of 5 kohm either way: mu = (1 + y) / (1 - y) with y = 1/100
+foreach {name conductance result} {lossy 0.2e-3 1.0202 negative -0.2e-3 0.9802} {
+    test rf-stability-mu-$name "a $name shunt at port 2 puts mu just past 1" -body {
+        set abcd [::bocsize::rf::chain [::bocsize::rf::series {50 0}] [::bocsize::rf::shunt [list $conductance 0]]]
+        format %.4f [::bocsize::rf::mu [::bocsize::rf::abcd_to_s $abcd]]
+    } -result $result
+}
+
+# normalized Y = [0.7, -0.2; 1.8, -0.3]: S11 -3/31, S12 8/31, S21 -72/31, S22 37/31, delta 15/31, mu 7/13
+test rf-stability-active {an active two-port with |S22| above 1 gives mu of 7/13} -body {
+    stability [lmap value {-3 8 -72 37} {list [expr {$value / 31.0}] 0.0}]
+} -result {0.4839 0.0000 -0.1667 0.5385}
+
+# a 20 mS shunt susceptance at port 1 makes S11 complex but leaves K and mu alone
+# without the conjugate mu would read 0.3874, and with S11 and S22 swapped -0.5727
+test rf-stability-active-complex {a reactance at port 1 keeps mu at 7/13} -body {
+    set s [::bocsize::rf::abcd_to_s [::bocsize::rf::y_to_abcd {{0.014 0.02} {-0.004 0} {0.036 0} {-0.006 0}}]]
+    lassign $s s11 s12 s21 s22
+    list {*}[stability $s] [format %.4f [::bocsize::rf::mag [::bocsize::rf::delta $s]]] \
+        [format %.4f [::bocsize::rf::mu [list $s22 $s21 $s12 $s11]]]
+} -result {0.0873 -0.8781 -0.1667 0.5385 0.8825 -0.5727}
+
+test rf-stability-no-transmission {a two-port with no transmission and a matched output has no finite mu} -body {
+    ::bocsize::rf::mu {{0.5 0} {0 0} {0 0} {0 0}}
+} -result 1e9
+
+test rf-stability-short-list {three S parameters are refused} -body {
+    ::bocsize::rf::mu {{0.5 0} {0 0} {0 0}}
+} -returnCodes error -result {a two-port needs four S parameters {S11 S12 S21 S22}, got 3}
+
+test rf-stability-garbled {a garbled S parameter is refused} -body {
+    ::bocsize::rf::delta {{0.5 0} {0 junk} {0 0} {0 0}}
+} -returnCodes error -result {S parameter '0 junk' is not a {re im} pair}
+
 test rf-y-to-abcd {the Y matrix of a series element turns into its ABCD matrix} -body {
     set y {{0.02 0} {-0.02 0} {-0.02 0} {0.02 0}}
     rounded [concat {*}[::bocsize::rf::y_to_abcd $y]]

@@ -30,7 +30,17 @@ namespace eval ::bocsize::driver {
     variable feedback_width 2.0
     variable generator_width 1.0
     variable margin_gin 0.5e-3
+    variable margin_k 1.05
     variable feedback_choices {5000 4000 3300 2700 2200 1800 1500 1200 1000 820 680 560}
+
+    # series gate resistor of M2, one wide rppd strip, tried from the shortest
+    variable gate_width 20.0
+    variable gate_lengths {0.5 0.75 1.0 1.25 1.5 2.0 2.5 3.0}
+
+    # RFOUT-to-X wiring coupling charged to each M2 finger in the admittance runs
+    # The drawn core keeps X and RFOUT apart outside M2's rows, and the rows' interleaved Metal1
+    # contact columns alone couple about 0.63 fF per finger after extraction, so 0.75 fF is allowed.
+    variable coupling_per_finger 0.75e-15
 
     # MIM and rppd sheet figures at the typical corner
     variable mim_area 1.5e-15
@@ -76,14 +86,10 @@ proc ::bocsize::driver::run {args} {
     set work [file join build driver]
     set resistor [rppd_fit [file join $work rppd]]
     set sizes [size_passives $sizes $budget $resistor]
-    set corners {}
-    foreach corner {tt slow_hot fast_cold} {
-        ::bocsize::say "driver: admittance run at $corner"
-        dict set corners $corner [admittance_run [file join $work $corner] $corner $sizes $budget]
-    }
 
-    # shunt feedback and match
-    set design [choose_feedback $corners $sizes $budget $resistor]
+    # gate damping, shunt feedback and match
+    set design [choose_damping $work $sizes $budget $resistor]
+    set corners [dict get $design corners]
     dict for {name value} [dict get $design sizes] {dict set sizes $name $value}
 
     # predictions from the tables
@@ -217,26 +223,31 @@ proc ::bocsize::driver::size_devices {cs cg vdd budget} {
 
 # resistance of rppd strips against length, at each resistor corner
 proc ::bocsize::driver::rppd_fit {folder} {
+    variable gate_width
+    set widths [list 1 2 [expr {int($gate_width)}]]
     set deck "* rppd calibration\n.lib cornerRES.lib res_typ\n"
     set index 0
-    foreach width {1 2} {
+    foreach width $widths {
         foreach length {10 20} {
             incr index
             append deck "V$index n$index 0 1\nXR$index n$index 0 0 rppd w=${width}u l=${length}u b=0\n"
         }
     }
     append deck ".control\nop\n"
-    for {set i 1} {$i <= $index} {incr i} {append deck "let r$i = -1/i(V$i)\n"}
-    append deck "print r1 r2 r3 r4 > values.txt\n.endc\n.end\n"
+    set names {}
+    for {set i 1} {$i <= $index} {incr i} {
+        append deck "let r$i = -1/i(V$i)\n"
+        lappend names r$i
+    }
+    append deck "print $names > values.txt\n.endc\n.end\n"
     ::bocsize::ngspice $folder rppd $deck
     set numbers {}
     foreach line [split [::bocsize::read_file [file join $folder values.txt]] \n] {
-        if {[regexp {^r[1-4] = ([-0-9.e+]+)$} [string trim $line] -> value]} {lappend numbers $value}
+        if {[regexp {^r[0-9]+ = ([-0-9.e+]+)$} [string trim $line] -> value]} {lappend numbers $value}
     }
-    if {[llength $numbers] != 4} {::bocsize::fail "rppd calibration printed [llength $numbers] values, expected 4"}
-    lassign $numbers r1a r1b r2a r2b
+    if {[llength $numbers] != $index} {::bocsize::fail "rppd calibration printed [llength $numbers] values, expected $index"}
     set fit {}
-    foreach width {1 2} a [list $r1a $r2a] b [list $r1b $r2b] {
+    foreach width $widths {a b} $numbers {
         set slope [expr {($b - $a) / 10.0}]
         dict set fit $width [list [expr {$a - 10.0 * $slope}] $slope]
     }
@@ -296,7 +307,11 @@ proc ::bocsize::driver::size_passives {sizes budget fit} {
     dict set sizes cf_l [dict get $sizes cf_w]
     dict set sizes cf_count 1
 
-    # placeholder feedback until the search picks one
+    # placeholder gate resistor and feedback until the searches pick them
+    variable gate_width
+    variable gate_lengths
+    dict set sizes rg_w $gate_width
+    dict set sizes rg_l [lindex $gate_lengths 0]
     dict set sizes rf_w 2.0
     dict set sizes rf_l [rppd_length $fit 2 2000]
     return $sizes
@@ -324,8 +339,11 @@ proc ::bocsize::driver::admittance_run {folder corner sizes budget} {
     variable feed_drop
     set rbias [::bocsize::rf::inductor_resistance $bias_inductor]
     set rfeed [expr {$feed_drop / [dict get $budget m1]}]
+    variable coupling_per_finger
     set deck "* bocsize driver admittance run at $corner\n[corner_header $corner]"
-    append deck [netlists $sizes 0]
+    set coupling [expr {$coupling_per_finger * [dict get $sizes m2_ng]}]
+    append deck [string map [list ".ends bocamp_cascode" "CWIRE RFOUT X [format %.4g $coupling]\n.ends bocamp_cascode"] \
+        [netlists $sizes 0]]
     append deck "
 VDD vdd 0 {vdd}
 IREF vdd iref 100u
@@ -518,6 +536,8 @@ proc ::bocsize::driver::figures {result match resistance capacitance capfactor r
     }
     set gin_min 1e9
     set k_min 1e9
+    set delta_max 0.0
+    set mu_min 1e9
     foreach row [concat [dict get $result wide] [dict get $result band]] {
         lassign $row f y
         set y [with_feedback $y $f [expr {$resistance * $resfactor}] [expr {$capacitance * $capfactor}]]
@@ -526,9 +546,12 @@ proc ::bocsize::driver::figures {result match resistance capacitance capfactor r
         set yin [::bocsize::rf::sub $y11 [::bocsize::rf::div [::bocsize::rf::mul $y12 $y21] [::bocsize::rf::add $y22 $load]]]
         set gin_min [expr {min($gin_min, [lindex $yin 0])}]
         set total [::bocsize::rf::chain [input_abcd $match $f $capfactor] [::bocsize::rf::y_to_abcd $y] [output_abcd $match $f $capfactor]]
-        set k_min [expr {min($k_min, [::bocsize::rf::rollett [::bocsize::rf::abcd_to_s $total]])}]
+        set s [::bocsize::rf::abcd_to_s $total]
+        set k_min [expr {min($k_min, [::bocsize::rf::rollett $s])}]
+        set delta_max [expr {max($delta_max, [::bocsize::rf::mag [::bocsize::rf::delta $s]])}]
+        set mu_min [expr {min($mu_min, [::bocsize::rf::mu $s])}]
     }
-    dict create gain_min $gain_min gain_center $gain_center gin_min $gin_min k_min $k_min
+    dict create gain_min $gain_min gain_center $gain_center gin_min $gin_min k_min $k_min delta_max $delta_max mu_min $mu_min
 }
 
 proc ::bocsize::driver::corner_factors {corner} {
@@ -538,11 +561,43 @@ proc ::bocsize::driver::corner_factors {corner} {
     list [dict get $cap_factor [dict get $spec cap]] [dict get $res_factor [dict get $spec res]]
 }
 
+# the shortest gate resistor for which some feedback keeps the stage stable at every corner
+proc ::bocsize::driver::choose_damping {work sizes budget fit} {
+    variable gate_width
+    variable gate_lengths
+    variable margin_gin
+    variable margin_k
+    foreach length $gate_lengths {
+        dict set sizes rg_w $gate_width
+        dict set sizes rg_l $length
+        set resistance [rppd_value $fit $gate_width $length]
+        set corners {}
+        foreach corner {tt slow_hot fast_cold} {
+            ::bocsize::say [format "driver: admittance run at %s with XRG of %.1f ohm" $corner $resistance]
+            dict set corners $corner [admittance_run [file join $work $corner] $corner $sizes $budget]
+        }
+        set design [choose_feedback $corners $sizes $budget $fit]
+        if {$design ne ""} {
+            ::bocsize::say [format "driver: XRG %.1f ohm (w %.1f um, l %.2f um) with Rf %.0f ohm" \
+                $resistance $gate_width $length [dict get $design resistance]]
+            dict set design sizes rg_w $gate_width
+            dict set design sizes rg_l $length
+            dict set design corners $corners
+            dict set design gate_resistance $resistance
+            return $design
+        }
+        ::bocsize::say [format "driver: no feedback keeps gin above %.1f mS, K above %.2f and |delta| below 1 with XRG of %.1f ohm" \
+            [expr {$margin_gin * 1e3}] $margin_k $resistance]
+    }
+    ::bocsize::fail "no gate resistor up to [format %.1f $resistance] ohm lets a shunt feedback keep the stage unconditionally stable at every corner"
+}
+
 # the feedback that leaves the most gain with positive input conductance at every corner
 proc ::bocsize::driver::choose_feedback {corners sizes budget fit} {
     variable feedback_choices
     variable feedback_width
     variable margin_gin
+    variable margin_k
     set capacitance [mim_value [dict get $sizes cf_w]]
     set rload [load_line $budget]
     set tt [interpolate_y [dict get $corners tt band] 1.95e9]
@@ -556,25 +611,31 @@ proc ::bocsize::driver::choose_feedback {corners sizes budget fit} {
             ::bocsize::say [format "  Rf %6.0f ohm: no match (%s)" $resistance [dict get $match error]]
             continue
         }
-        set worst [dict create gain_min 1e9 gin_min 1e9 k_min 1e9]
+        set worst [dict create gain_min 1e9 gin_min 1e9 k_min 1e9 delta_max 0.0]
         dict for {corner result} $corners {
             lassign [corner_factors $corner] capfactor resfactor
             set figures [figures $result $match $resistance $capacitance $capfactor $resfactor]
             foreach key {gain_min gin_min k_min} {
                 dict set worst $key [expr {min([dict get $worst $key], [dict get $figures $key])}]
             }
+            dict set worst delta_max [expr {max([dict get $worst delta_max], [dict get $figures delta_max])}]
         }
-        set ok [expr {[dict get $worst gin_min] >= $margin_gin}]
-        ::bocsize::say [format "  Rf %6.0f ohm: gain %5.2f dB, gin %6.2f mS, K %5.2f%s" $resistance \
+        set ok [expr {[dict get $worst gin_min] >= $margin_gin && [dict get $worst k_min] >= $margin_k
+                      && [dict get $worst delta_max] < 1.0}]
+        set why ""
+        if {[dict get $worst gin_min] < $margin_gin} {
+            set why "  (input conductance below the margin)"
+        } elseif {!$ok} {
+            set why "  (not unconditionally stable with the margin)"
+        }
+        ::bocsize::say [format "  Rf %6.0f ohm: gain %5.2f dB, gin %6.2f mS, K %5.3f, |delta| %5.3f%s" $resistance \
             [dict get $worst gain_min] [expr {[dict get $worst gin_min] * 1e3}] [dict get $worst k_min] \
-            [expr {$ok ? "" : "  (input conductance below the margin)"}]]
+            [dict get $worst delta_max] $why]
         if {$ok && ($best eq "" || [dict get $worst gain_min] > [dict get $best worst gain_min])} {
             set best [dict create worst $worst match $match resistance $resistance length $length]
         }
     }
-    if {$best eq ""} {
-        ::bocsize::fail "no shunt feedback in the search keeps the input conductance above [expr {$margin_gin * 1e3}] mS at every corner"
-    }
+    if {$best eq ""} {return ""}
     dict set best sizes [dict create rf_w $feedback_width rf_l [dict get $best length]]
     dict set best capacitance $capacitance
     dict set best rload $rload
@@ -704,7 +765,7 @@ proc ::bocsize::driver::write_views {folder sizes match} {
     set cascode {}
     set driver {}
     dict for {name value} $sizes {
-        if {[string match m1_* $name] || [string match m2_* $name]} {
+        if {[regexp {^(m1|m2|rg)_} $name]} {
             dict set cascode $name $value
         } else {
             dict set driver $name $value
@@ -735,22 +796,22 @@ proc ::bocsize::driver::views_from_params {folder} {
 proc ::bocsize::driver::report {folder budget sizes predicted corners design idd} {
     variable generator
     set lines [list "# Generated by $generator: predicted figures, tables for DC and admittance runs for RF" \
-        "corner im1_ma gm_ms vx vcg total_ma gain_min_db gin_min_ms k_min"]
+        "corner im1_ma gm_ms vx vcg total_ma gain_min_db gin_min_ms k_min delta_max mu_min"]
     ::bocsize::say "\ndriver: predictions (tables for DC, admittance runs and lumped match for RF)"
-    ::bocsize::say [format "  %-10s %7s %7s %7s %7s %8s %8s %8s %7s %7s" corner "M1 mA" "gm mS" "Vx V" "VCG V" "total mA" "gain dB" "gin mS" "K min" "op Vx"]
+    ::bocsize::say [format "  %-10s %7s %7s %7s %7s %8s %8s %8s %7s %7s %7s %7s" corner "M1 mA" "gm mS" "Vx V" "VCG V" "total mA" "gain dB" "gin mS" "K min" "|D| max" "mu min" "op Vx"]
     dict for {corner values} $predicted {
         lassign [corner_factors $corner] capfactor resfactor
         set rf [figures [dict get $corners $corner] [dict get $design match] [dict get $design resistance] \
             [dict get $design capacitance] $capfactor $resfactor]
-        ::bocsize::say [format "  %-10s %7.2f %7.1f %7.3f %7.3f %8.2f %8.2f %8.2f %7.2f %7.3f" $corner \
+        ::bocsize::say [format "  %-10s %7.2f %7.1f %7.3f %7.3f %8.2f %8.2f %8.2f %7.2f %7.3f %7.4f %7.3f" $corner \
             [expr {[dict get $values im1] * 1e3}] [expr {[dict get $values gm] * 1e3}] \
             [dict get $values vx] [dict get $values vcg] [expr {[dict get $values total] * 1e3}] \
             [dict get $rf gain_min] [expr {[dict get $rf gin_min] * 1e3}] [dict get $rf k_min] \
-            [dict get $corners $corner dc vx]]
-        lappend lines [format "%s %.4f %.3f %.4f %.4f %.4f %.3f %.3f %.3f" $corner \
+            [dict get $rf delta_max] [dict get $rf mu_min] [dict get $corners $corner dc vx]]
+        lappend lines [format "%s %.4f %.3f %.4f %.4f %.4f %.3f %.3f %.3f %.3f %.4f" $corner \
             [expr {[dict get $values im1] * 1e3}] [expr {[dict get $values gm] * 1e3}] \
             [dict get $values vx] [dict get $values vcg] [expr {[dict get $values total] * 1e3}] \
-            [dict get $rf gain_min] [expr {[dict get $rf gin_min] * 1e3}] [dict get $rf k_min]]
+            [dict get $rf gain_min] [expr {[dict get $rf gin_min] * 1e3}] [dict get $rf k_min] [dict get $rf delta_max] [dict get $rf mu_min]]
     }
     ::bocsize::write_file [file join $folder bocamp_driver.predicted] "[join $lines \n]\n"
     set tt [dict get $predicted tt]

@@ -89,3 +89,33 @@ proc ::bocsize::rf::rollett {s} {
 }
 
 proc ::bocsize::rf::db {a} {expr {20.0 * log10([mag $a])}}
+
+# stability figures on {S11 S12 S21 S22}
+proc ::bocsize::rf::conjugate {a} {list [lindex $a 0] [expr {-[lindex $a 1]}]}
+
+proc ::bocsize::rf::check_s {s} {
+    if {[llength $s] != 4} {
+        ::bocsize::fail "a two-port needs four S parameters {S11 S12 S21 S22}, got [llength $s]"
+    }
+    foreach value $s {
+        if {[llength $value] != 2 || ![string is double -strict [lindex $value 0]] ||
+            ![string is double -strict [lindex $value 1]]} {
+            ::bocsize::fail "S parameter '$value' is not a {re im} pair"
+        }
+    }
+}
+
+proc ::bocsize::rf::delta {s} {
+    check_s $s
+    lassign $s s11 s12 s21 s22
+    sub [mul $s11 $s22] [mul $s12 $s21]
+}
+
+# Edwards-Sinsky mu, above 1 when the two-port is unconditionally stable
+proc ::bocsize::rf::mu {s} {
+    set delta [delta $s]
+    lassign $s s11 s12 s21 s22
+    set denominator [expr {[mag [sub $s22 [mul $delta [conjugate $s11]]]] + [mag [mul $s12 $s21]]}]
+    if {$denominator == 0.0} {return 1e9}
+    expr {(1.0 - [mag $s11]**2) / $denominator}
+}
