@@ -24,6 +24,17 @@ BAND = 4.0
 M2_STRAP_GAP = 1.0
 
 
+# draw a bus on Metal2 to Metal4 and the straps that reach it on Metal2 and Metal3
+def side_bus(canvas, bus, reaches):
+    for reach in reaches:
+        canvas.rect("Metal2", reach)
+        canvas.rect("Metal3", reach)
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        canvas.rect(metal, bus)
+    canvas.via("Metal2", bus)
+    canvas.via("Metal3", bus)
+
+
 def build(layout, values):
     fingers1 = finger_count(values, "m1_ng")
     fingers2 = finger_count(values, "m2_ng")
@@ -112,29 +123,15 @@ def build(layout, values):
     # run the X bus up the left side and join every XM2 source strap to it
     area2 = span([row.source for row in upper] + [row.drain for row in upper])
     x_bus = Box(spine_x + SPINE + BUS_SPACE, upper[0].source.y1, spine_x + SPINE + BUS_SPACE + X_BUS, upper[-1].source.y2)
-    for row in upper:
-        for strap in row.sources:
-            reach = Box(x_bus.x1, strap.y1, strap.x1 + 0.5, strap.y2)
-            canvas.rect("Metal2", reach)
-            canvas.rect("Metal3", reach)
-    for metal in ("Metal2", "Metal3", "Metal4"):
-        canvas.rect(metal, x_bus)
-    canvas.via("Metal2", x_bus)
-    canvas.via("Metal3", x_bus)
+    side_bus(canvas, x_bus, [Box(x_bus.x1, strap.y1, strap.x1 + 0.5, strap.y2)
+                             for row in upper for strap in row.sources])
 
     # run the RFOUT bus up the right side and join every XM2 drain strap to it
     out_x = snap(area2.x2 + BUS_SPACE)
     band_y = snap(max(row.bbox.y2 for row in upper) + BUS_SPACE)
     out_bus = Box(out_x, upper[0].drain.y1, out_x + OUT_BUS, band_y + BAND)
-    for row in upper:
-        for strap in row.drains:
-            reach = Box(strap.x2 - 0.5, strap.y1, out_bus.x2, strap.y2)
-            canvas.rect("Metal2", reach)
-            canvas.rect("Metal3", reach)
-    for metal in ("Metal2", "Metal3", "Metal4"):
-        canvas.rect(metal, out_bus)
-    canvas.via("Metal2", out_bus)
-    canvas.via("Metal3", out_bus)
+    side_bus(canvas, out_bus, [Box(strap.x2 - 0.5, strap.y1, out_bus.x2, strap.y2)
+                               for row in upper for strap in row.drains])
 
     # lay the TopMetal2 RFOUT band above the last XM2 row, clear of every X wire
     band = Box(0.0, band_y, out_bus.x2, band_y + BAND)
