@@ -1,6 +1,6 @@
 bocamp_driver IREF step bench
 
-* step IREF by 10 % in 1 ns, 1 us after the operating point
+* IREF steps 10 % at 1 us
 VDD vdd 0 {vdd}
 IREF vdd iref pwl(0 100u 1u 100u 1.001u 110u)
 xdut rfin rfout vbo vrep iref vdd 0 bocamp_driver
@@ -22,7 +22,7 @@ let end_time = 4u
 * begin overshoot measure
 let im1_ma = i(vfeed) * 1000
 
-* settled values and extremes after the step
+* settled values and extremes
 meas tran im1_before_ma FIND im1_ma AT=$&step_time
 meas tran im1_after_ma FIND im1_ma AT=$&end_time
 meas tran im1_high_ma MAX im1_ma FROM=$&step_time TO=$&end_time
@@ -30,7 +30,7 @@ meas tran im1_low_ma MIN im1_ma FROM=$&step_time TO=$&end_time
 let im1_step_ma = im1_after_ma - im1_before_ma
 let im1_step_pct = 100 * im1_step_ma / im1_before_ma
 
-* take the excursion past the final value in the direction of the step
+* excursion past the final value
 if im1_step_ma > 0
   let im1_beyond_ma = im1_high_ma - im1_after_ma
 else

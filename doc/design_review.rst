@@ -302,7 +302,8 @@ Findings
      - The sp bench prints ``k_min``, ``delta_max`` and ``mu_min`` at every
        corner, and the own row ``mu`` holds μ at 1 or more.
        ``tests/stability.test`` checks the bench's own K, \|Δ\| and μ lines
-       against attenuators and an active two-port worked by hand, and
+       against attenuators and an active two-port whose figures follow in
+       closed form, and
        ``tests/driver.test: driver-rf-*`` checks the predicted gain, input
        conductance and K against the sp bench with the same allowance.
    * - E2 Replica tracking after RC extraction

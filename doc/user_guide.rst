@@ -212,8 +212,8 @@ Sign-off is run from the top of the repository with::
 which runs the tests and then ``signoff run signoff/driver.toml``. The
 configuration includes the locked limits in ``signoff/driver.limits.toml``,
 lists the cells and the dc, sp, powerup and irefstep testbenches, and adds
-rows of its own. Both cells are extracted with wire resistance (``parasitics = "rc"``), so
-every figure of a sign-off run is an rc figure. The row ``gin`` holds
+rows of its own. Both cells are extracted with wire resistance
+(``parasitics = "rc"``), so every figure of a sign-off run is an rc figure. The row ``gin`` holds
 ``sp.gin_min_ms`` above 0, so that an input with negative conductance cannot
 pass the gain row. The row ``mu`` holds the least Edwards–Sinsky μ from 0.1 to
 10 GHz (``sp.mu_min``) at 1 or more, because μ alone decides unconditional

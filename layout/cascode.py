@@ -57,11 +57,11 @@ def build(layout, values):
     # With 40 fingers each XM1 finger carries 0.45 mA of the 18 mA, and a 0.26 um Metal1 column is good for 0.36 mA.
     pairs1 = 2 if zone1 >= 3.0 else 1
 
-    # measure XRG, which stands left of the gate spine
+    # measure XRG
     xrg = Resistor(canvas, "XRG", values, "rg", True)
     spine_x = snap(xrg.size[0] + 0.6)
 
-    # place the rows: M1 at the bottom, M2 above, right of the VCG spine and the X bus
+    # place M1 under M2
     left = spine_x + SPINE + BUS_SPACE + X_BUS + BUS_SPACE + 0.5
     width = max(width1, width2)
     x1 = snap(left + (width - width1) / 2)
@@ -86,7 +86,7 @@ def build(layout, values):
             canvas.rect("Metal3", strap)
             canvas.via("Metal2", strap)
 
-    # lay Metal3 trunks over XM1 only: even ones carry X up to the first XM2 row, odd ones VSS down
+    # lay the X and VSS trunks over XM1
     area1 = span([row.source for row in lower] + [row.drain for row in lower])
     pitch = TRUNK + TRUNK_SPACE
     count = int((area1.width + TRUNK_SPACE) / pitch)
@@ -104,7 +104,7 @@ def build(layout, values):
         else:
             trunks["VSS"].append(canvas.rect("Metal3", Box(tx1, bus.y1, tx2, lower[-1].source.y2)))
 
-    # double the trunks on Metal4, since each carries its share of the whole 18 mA
+    # double the trunks on Metal4
     for net in ("X", "VSS"):
         for trunk in trunks[net]:
             canvas.rect("Metal4", trunk)
@@ -120,24 +120,26 @@ def build(layout, values):
                 if overlap:
                     canvas.via("Metal2", overlap.grown(-0.01), optional=True)
 
-    # run the X bus up the left side and join every XM2 source strap to it
+    # join the XM2 sources on the X bus
+    # X leaves every row to the left and RFOUT to the right, and no X wire runs beside or under
+    # RFOUT, because that coupling drives the non-inverting M2 unstable at high frequency.
     area2 = span([row.source for row in upper] + [row.drain for row in upper])
     x_bus = Box(spine_x + SPINE + BUS_SPACE, upper[0].source.y1, spine_x + SPINE + BUS_SPACE + X_BUS, upper[-1].source.y2)
     side_bus(canvas, x_bus, [Box(x_bus.x1, strap.y1, strap.x1 + 0.5, strap.y2)
                              for row in upper for strap in row.sources])
 
-    # run the RFOUT bus up the right side and join every XM2 drain strap to it
+    # join the XM2 drains on the RFOUT bus
     out_x = snap(area2.x2 + BUS_SPACE)
     band_y = snap(max(row.bbox.y2 for row in upper) + BUS_SPACE)
     out_bus = Box(out_x, upper[0].drain.y1, out_x + OUT_BUS, band_y + BAND)
     side_bus(canvas, out_bus, [Box(strap.x2 - 0.5, strap.y1, out_bus.x2, strap.y2)
                                for row in upper for strap in row.drains])
 
-    # lay the TopMetal2 RFOUT band above the last XM2 row, clear of every X wire
+    # lay the RFOUT band above XM2
     band = Box(0.0, band_y, out_bus.x2, band_y + BAND)
     canvas.stack("Metal4", "TopMetal2", Box(out_bus.x1, band.y1, out_bus.x2, band.y2))
     canvas.rect("TopMetal2", band)
-    canvas.bands = [band]
+    canvas.band = band
 
     # run the VSS bus on Metal1 to Metal3 along the ring's bottom side
     frame = span([row.bbox for row in lower + upper] + [area1, area2, out_bus, band]).grown(MARGIN)
@@ -148,7 +150,7 @@ def build(layout, values):
     canvas.via("Metal1", bus)
     canvas.via("Metal2", bus)
 
-    # gather the M2 gates on a spine at the left
+    # gather the M2 gates
     spine = Box(spine_x, upper[0].gate.y1, spine_x + SPINE, upper[-1].gate.y2)
     canvas.rect("Metal1", spine)
     canvas.rect("Metal2", spine)
@@ -156,7 +158,7 @@ def build(layout, values):
     for row in upper:
         row.gate_out(spine.x1)
 
-    # feed the spine from VCG through XRG, its right head on the spine
+    # feed the spine through XRG
     if xrg.size[1] > spine.height:
         fail("bocamp_cascode: XRG is %.1f um wide, taller than the %.1f um gate spine" % (xrg.size[1], spine.height))
     xrg.place(0.0, snap(spine.cy - xrg.size[1] / 2), "Metal2")
@@ -180,7 +182,7 @@ def build(layout, values):
     outer = guard_ring(canvas, inner)
     canvas.rect("Metal1", Box(inner.x1, bus.y1, inner.x2, inner.y1))
 
-    # bring VCG out over the ring's top side, where the driver picks it up
+    # bring VCG out on top
     riser = canvas.rect("Metal2", Box(far.x1, far.y1, far.x2, outer.y2))
 
     # label the ports

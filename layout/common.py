@@ -288,18 +288,6 @@ def pad_size(metal):
     return snap_up(size)
 
 
-# split a wide plane into bands
-# The kit's deck wants slits in metal wider than 30 um both ways; bands at most 24 um high
-# with 3 um gaps stay clear of that.
-def slit_bands(box, limit=28.0, gap=3.0):
-    if box.width <= limit or box.height <= limit:
-        return [box]
-    count = int(math.ceil((box.height + gap) / (limit - 4.0 + gap)))
-    height = snap_down((box.height - (count - 1) * gap) / count)
-    return [Box(box.x1, snap(box.y1 + index * (height + gap)), box.x2, snap(box.y1 + index * (height + gap)) + height)
-            for index in range(count)]
-
-
 # draw a substrate ring round a box
 # The ring is drawn, not built from ptap1 cells: abutted ptap1 cells put contacts 0.16 um apart
 # at their joins, under Cnt.b.

@@ -40,7 +40,7 @@ GAP = 3.0
 MARGIN = 1.0
 UNITS_PER_ROW = 3
 
-# sources tied to the core's VSS bus by a sense wire of their own, under the channel buses
+# sources on the sense wire
 SENSED = ["XM1R"]
 SENSE_WIDTH = 3.0
 
@@ -124,7 +124,7 @@ def build(layout, core_values, values):
     core_y = snap(feed.cy - core.ports["RFIN"].cy)
     canvas.place(core.cell, core_x, core_y)
     core_box = outline.moved(core_x, core_y)
-    band = core.bands[-1].moved(core_x, core_y)
+    band = core.band.moved(core_x, core_y)
     core_ports = {name: box.moved(core_x, core_y) for name, box in core.ports.items()}
     parts.append(core_box)
 
@@ -156,7 +156,7 @@ def build(layout, core_values, values):
     canvas.rect("TopMetal2", Box(link - 2.0, min(head_pad.y1, band.y1), link, max(head_pad.y2, band.y2)))
     say("  bocamp_driver: feedback XRF and %d XCF units placed" % len(feed_units))
 
-    # stack the sense track and the channel buses above the bottom row
+    # stack the sense track and buses
     bottom_top = max(box.y2 for box in parts + [head_pad])
     y = bottom_top + GAP
     sense = Box(0.0, y, 0.0, y + SENSE_WIDTH)
@@ -230,7 +230,7 @@ def build(layout, core_values, values):
     ct_area = span([unit["plate"] for unit in ct_units])
     parts.append(ct_area)
 
-    # find room right of the core for the sense wire and the bias return
+    # place the sense wire and return
     # Only the VCG and VSS drops reach below the VSS bus, so the return steps past those.
     sense_x = snap(core_box.x2 + 1.0)
     return_x = snap(sense_x + SENSE_WIDTH + 1.0)
@@ -251,10 +251,10 @@ def build(layout, core_values, values):
     canvas.via("Metal3", drop.overlap(buses["VCG"]))
     canvas.via("Metal2", drop.overlap(vcg))
 
-    # tie the sensed sources to the core's VSS bus, down the right of the core
-    # The sense wire carries XM1R's current alone and lands on the bus that M1's sources return to,
-    # so the bias block's return drop stays out of VREP. Each source strap leaves on Metal2, which
-    # is free under the row, because the 0.5 um source trunk would add several millivolts.
+    # tie XM1R's source to the core
+    # The sense wire carries XM1R's current alone and lands where M1's sources return, so the bias
+    # block's return drop stays out of VREP. It leaves on Metal2, because the 0.5 um source trunk
+    # would add several millivolts.
     core_vss = core_ports["VSS"]
     descent = Box(sense_x, core_vss.y1, sense_x + SENSE_WIDTH, sense.y2)
     straps = [block.rows[0].sources[0] for block in sensed]
@@ -331,7 +331,7 @@ def build(layout, core_values, values):
     canvas.via("Metal2", Box(ground.x1, outer.y1, ground.x2, core_box.y1))
     canvas.via("Metal1", Box(ground.x1, outer.y1, ground.x2, inner.y1))
 
-    # return the bias block's VSS to the pin, under the core
+    # return the bias VSS to the pin
     # The ring also carries part of the core's 18 mA, so the bias current gets a path of its own.
     back = canvas.rect("Metal3", Box(return_x, outer.y1, return_x + SENSE_WIDTH, vss.y2))
     foot = canvas.rect("Metal4", Box(ground.x1, outer.y1, back.x2, snap(core_box.y1 - 0.3)))

@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join $::tests bench.tcl]
 
-# take the measure lines out of the bench itself
+# measure lines from the bench
 proc measure_lines {} {
     set lines [split [::bocsize::read_file [file join $::root benches irefstep.sp]] \n]
     set begin [lsearch -exact $lines "* begin overshoot measure"]
@@ -13,7 +13,7 @@ proc measure_lines {} {
     return [lrange $lines [expr {$begin + 1}] [expr {$end - 1}]]
 }
 
-# drive a known current through VFEED and run the measure on it
+# run the measure on a known current
 # Every case steps at 1 us and settles by 4 us, as in the bench.
 proc measure {name waveform {probe VFEED} {stop 4u}} {
     set deck "* overshoot measure on $name\n"
@@ -76,6 +76,15 @@ test irefstep-small-step {a step under 1 % is refused} -body {
 
 test irefstep-no-step {no step at all is refused} -body {
     measure no_step {0 10m 4u 10m}
+} -returnCodes error -match glob -result {*failed: Error: argument out of range for divide*}
+
+# steps either side of 1 %
+test irefstep-step-just-over {a step of 1.1 % is measured} -body {
+    measure step_just_over {0 10m 1u 10m 1.1u 10.12m 1.5u 10.11m 4u 10.11m}
+} -result {10.0000 10.1100 1.1000 9.0909}
+
+test irefstep-step-just-under {a step of 0.9 % is refused} -body {
+    measure step_just_under {0 10m 1u 10m 1.1u 10.1m 1.5u 10.09m 4u 10.09m}
 } -returnCodes error -match glob -result {*failed: Error: argument out of range for divide*}
 
 # VFEED renamed, so i(vfeed) is missing

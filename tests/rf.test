@@ -4,14 +4,14 @@ source [file join [file dirname [info script]] common.tcl]
 proc rounded {values} {lmap value $values {format %.4f $value}}
 
 # series 50 ohm, then shunt 20 mS, between 50 ohm ports: S11 1/5, S22 -1/5, S21 2/5, K 3
-test rf-l-pad {an L pad gives the S parameters and K worked out on paper} -body {
+test rf-l-pad {an L pad gives the S parameters and K in closed form} -body {
     set abcd [::bocsize::rf::chain [::bocsize::rf::series {50 0}] [::bocsize::rf::shunt {0.02 0}]]
     set s [::bocsize::rf::abcd_to_s $abcd]
     rounded [list {*}[lindex $s 0] {*}[lindex $s 3] {*}[lindex $s 2] [::bocsize::rf::rollett $s]]
 } -result {0.2000 0.0000 -0.2000 0.0000 0.4000 0.0000 3.0000}
 
 # the same with a negative shunt conductance: S11 1, S22 3, S21 2, K -1
-test rf-negative-pad {a negative conductance gives K of -1 as worked out on paper} -body {
+test rf-negative-pad {a negative conductance gives K of -1 in closed form} -body {
     set abcd [::bocsize::rf::chain [::bocsize::rf::series {50 0}] [::bocsize::rf::shunt {-0.02 0}]]
     set s [::bocsize::rf::abcd_to_s $abcd]
     rounded [list [::bocsize::rf::mag [lindex $s 0]] [::bocsize::rf::mag [lindex $s 3]] [::bocsize::rf::mag [lindex $s 2]] [::bocsize::rf::rollett $s]]
@@ -24,13 +24,13 @@ proc stability {s} {
     return $figures
 }
 
-test rf-stability-matched-pad {a 150, 37.5, 150 ohm pi pad gives delta, K and mu worked out on paper} -body {
+test rf-stability-matched-pad {a 150, 37.5, 150 ohm pi pad gives delta, K and mu in closed form} -body {
     set shunt [::bocsize::rf::shunt [list [expr {1.0 / 150}] 0]]
     stability [::bocsize::rf::abcd_to_s [::bocsize::rf::chain $shunt [::bocsize::rf::series {37.5 0}] $shunt]]
 } -result {-0.2500 0.0000 2.1250 4.0000}
 
 # the L pad above: S11 1/5, S22 -1/5, S21 2/5, so delta -1/5 and mu 3
-test rf-stability-l-pad {an L pad gives delta and mu worked out on paper} -body {
+test rf-stability-l-pad {an L pad gives delta and mu in closed form} -body {
     stability [::bocsize::rf::abcd_to_s [::bocsize::rf::chain [::bocsize::rf::series {50 0}] [::bocsize::rf::shunt {0.02 0}]]]
 } -result {-0.2000 0.0000 3.0000 3.0000}
 

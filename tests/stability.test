@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 set bench [file join $::root benches sp.sp]
 
-# read the formula lines between the marker comments
+# formula lines from the bench
 proc stability_block {path} {
     set lines {}
     set state before
@@ -27,7 +27,7 @@ proc stability_block {path} {
     return $lines
 }
 
-# run the block on a two-port between 50 ohm ports, over the bench's own sweep
+# run the block on a two-port
 proc stability_run {name circuit lines} {
     set deck "* $name between 50 ohm ports\n"
     foreach line [split $circuit \n] {append deck [string trim $line] \n}
@@ -47,7 +47,7 @@ proc stability_run {name circuit lines} {
 # S parameters from a Y matrix in siemens
 proc s_from_y {y} {::bocsize::rf::abcd_to_s [::bocsize::rf::y_to_abcd $y]}
 
-# work out the three figures over the same 101 frequencies
+# expected figures over the sweep
 proc swept {admittance} {
     set figures {k_min 1e9 delta_max 0.0 mu_min 1e9}
     for {set i 0} {$i <= 100} {incr i} {
@@ -59,7 +59,7 @@ proc swept {admittance} {
     return $figures
 }
 
-# compare within 1e-3 of the expected value
+# compare within 1e-3
 proc agree {name got expected} {
     set wrong {}
     foreach figure {k_min delta_max mu_min} {
@@ -74,7 +74,7 @@ proc agree {name got expected} {
 puts "reading the stability figures from $bench"
 set block [stability_block $bench]
 
-# Hand values. A matched pad with S21 = S12 = a and S11 = S22 = 0 has delta = -a^2,
+# Closed-form values. A matched pad with S21 = S12 = a and S11 = S22 = 0 has delta = -a^2,
 # K = (1 + a^4) / (2 a^2) and mu = 1 / a^2. The 150, 37.5, 150 ohm pi pad has a = 1/2.
 # A series resistor r (normalized to 50 ohm) followed by a shunt conductance y at port 2 has
 # S11 = 1/D, S22 = (1 - 2y)/D, S21 = S12 = 2/D and delta = -1/D with D = 3 + 2y, so
@@ -98,12 +98,12 @@ set passive {
         {k_min 0.98 delta_max 0.335570 mu_min 0.980198}
 }
 foreach {name circuit expected} $passive {
-    test stability-$name "the bench's formulas give the hand values for $name" -body {
+    test stability-$name "the bench's formulas give the closed-form values for $name" -body {
         agree $name [stability_run $name $circuit $block] $expected
     } -result {}
 }
 
-# Hand values for an active two-port with normalized Y = [0.7 + jb, -0.2; 1.8, -0.3]: 100 ohm and
+# Closed-form values for an active two-port with normalized Y = [0.7 + jb, -0.2; 1.8, -0.3]: 100 ohm and
 # 250 ohm feedback at port 1, 40 mS forward and -10 mS at port 2. At b = 0, S11 = -3/31,
 # S12 = 8/31, S21 = -72/31, S22 = 37/31 and delta = 15/31, so K = -1/6 and mu = 7/13.
 # A reactance at port 1 leaves K and mu alone but makes S11 complex, which a missing
@@ -114,7 +114,7 @@ set active {
     active_input_l {L1 p1 0 7.9577n}
 }
 foreach {name reactance} $active {
-    test stability-$name "the bench's formulas give the hand values for $name" -body {
+    test stability-$name "the bench's formulas give the closed-form values for $name" -body {
         set circuit "R1 p1 0 100\nR2 p1 p2 250\nG1 p2 0 p1 0 40m\nG2 p2 0 p2 0 -10m\n$reactance"
         set delta [expr {sqrt((0.5625 + 1.69 * 100) / (2.4025 + 0.49 * 100))}]
         agree $name [stability_run $name $circuit $block] \
@@ -159,7 +159,7 @@ foreach {name circuit admittance} $varying {
     } -result {}
 }
 
-# check that the swept cases rise one way and fall the other
+# ends of the swept cases
 foreach {name circuit admittance} $varying figure {mu mu k k} {
     test stability-$name-ends "the least $figure of $name lies at one end of the sweep" -body {
         set ends {}

@@ -33,11 +33,11 @@ namespace eval ::bocsize::driver {
     variable margin_k 1.05
     variable feedback_choices {5000 4000 3300 2700 2200 1800 1500 1200 1000 820 680 560}
 
-    # series gate resistor of M2, one wide rppd strip, tried from the shortest
+    # M2 gate resistor lengths
     variable gate_width 20.0
     variable gate_lengths {0.5 0.75 1.0 1.25 1.5 2.0 2.5 3.0}
 
-    # RFOUT-to-X wiring coupling charged to each M2 finger in the admittance runs
+    # wiring allowance per M2 finger
     # The drawn core keeps X and RFOUT apart outside M2's rows, and the rows' interleaved Metal1
     # contact columns alone couple about 0.63 fF per finger after extraction, so 0.75 fF is allowed.
     variable coupling_per_finger 0.75e-15
@@ -307,7 +307,7 @@ proc ::bocsize::driver::size_passives {sizes budget fit} {
     dict set sizes cf_l [dict get $sizes cf_w]
     dict set sizes cf_count 1
 
-    # placeholder gate resistor and feedback until the searches pick them
+    # placeholder XRG and feedback
     variable gate_width
     variable gate_lengths
     dict set sizes rg_w $gate_width
@@ -333,17 +333,24 @@ proc ::bocsize::driver::corner_header {corner} {
     return ".lib cornerMOSlv.lib $mos\n.lib cornerMOShv.lib $mos\n.lib cornerRES.lib $res\n.lib cornerCAP.lib $cap\n.temp $temp\n.param vdd=$vdd\n"
 }
 
+# add the wiring allowance to the core
+proc ::bocsize::driver::with_wiring {text fingers} {
+    variable coupling_per_finger
+    set coupling [format %.4g [expr {$coupling_per_finger * $fingers}]]
+    if {[string first ".ends bocamp_cascode" $text] < 0} {
+        ::bocsize::fail "no bocamp_cascode subcircuit to add the wiring allowance to"
+    }
+    string map [list ".ends bocamp_cascode" "CWIRE RFOUT X $coupling\n.ends bocamp_cascode"] $text
+}
+
 # operating point and two-port Y of the cell with ideal port blocks
 proc ::bocsize::driver::admittance_run {folder corner sizes budget} {
     variable bias_inductor
     variable feed_drop
     set rbias [::bocsize::rf::inductor_resistance $bias_inductor]
     set rfeed [expr {$feed_drop / [dict get $budget m1]}]
-    variable coupling_per_finger
     set deck "* bocsize driver admittance run at $corner\n[corner_header $corner]"
-    set coupling [expr {$coupling_per_finger * [dict get $sizes m2_ng]}]
-    append deck [string map [list ".ends bocamp_cascode" "CWIRE RFOUT X [format %.4g $coupling]\n.ends bocamp_cascode"] \
-        [netlists $sizes 0]]
+    append deck [with_wiring [netlists $sizes 0] [dict get $sizes m2_ng]]
     append deck "
 VDD vdd 0 {vdd}
 IREF vdd iref 100u
@@ -561,7 +568,7 @@ proc ::bocsize::driver::corner_factors {corner} {
     list [dict get $cap_factor [dict get $spec cap]] [dict get $res_factor [dict get $spec res]]
 }
 
-# the shortest gate resistor for which some feedback keeps the stage stable at every corner
+# shortest stable gate resistor
 proc ::bocsize::driver::choose_damping {work sizes budget fit} {
     variable gate_width
     variable gate_lengths
@@ -583,7 +590,6 @@ proc ::bocsize::driver::choose_damping {work sizes budget fit} {
             dict set design sizes rg_w $gate_width
             dict set design sizes rg_l $length
             dict set design corners $corners
-            dict set design gate_resistance $resistance
             return $design
         }
         ::bocsize::say [format "driver: no feedback keeps gin above %.1f mS, K above %.2f and |delta| below 1 with XRG of %.1f ohm" \
@@ -592,12 +598,34 @@ proc ::bocsize::driver::choose_damping {work sizes budget fit} {
     ::bocsize::fail "no gate resistor up to [format %.1f $resistance] ohm lets a shunt feedback keep the stage unconditionally stable at every corner"
 }
 
-# the feedback that leaves the most gain with positive input conductance at every corner
+# worst figures over corners
+proc ::bocsize::driver::worst {each} {
+    if {[llength $each] == 0} {::bocsize::fail "no corner figures to take the worst of"}
+    set result [dict create gain_min 1e9 gin_min 1e9 k_min 1e9 delta_max 0.0]
+    foreach figures $each {
+        foreach key {gain_min gin_min k_min} {
+            dict set result $key [expr {min([dict get $result $key], [dict get $figures $key])}]
+        }
+        dict set result delta_max [expr {max([dict get $result delta_max], [dict get $figures delta_max])}]
+    }
+    return $result
+}
+
+# reason a design misses the margins
+proc ::bocsize::driver::shortfall {worst} {
+    variable margin_gin
+    variable margin_k
+    if {[dict get $worst gin_min] < $margin_gin} {return "input conductance below the margin"}
+    if {[dict get $worst k_min] < $margin_k || [dict get $worst delta_max] >= 1.0} {
+        return "not unconditionally stable with the margin"
+    }
+    return ""
+}
+
+# feedback with the most gain
 proc ::bocsize::driver::choose_feedback {corners sizes budget fit} {
     variable feedback_choices
     variable feedback_width
-    variable margin_gin
-    variable margin_k
     set capacitance [mim_value [dict get $sizes cf_w]]
     set rload [load_line $budget]
     set tt [interpolate_y [dict get $corners tt band] 1.95e9]
@@ -611,26 +639,17 @@ proc ::bocsize::driver::choose_feedback {corners sizes budget fit} {
             ::bocsize::say [format "  Rf %6.0f ohm: no match (%s)" $resistance [dict get $match error]]
             continue
         }
-        set worst [dict create gain_min 1e9 gin_min 1e9 k_min 1e9 delta_max 0.0]
+        set each {}
         dict for {corner result} $corners {
             lassign [corner_factors $corner] capfactor resfactor
-            set figures [figures $result $match $resistance $capacitance $capfactor $resfactor]
-            foreach key {gain_min gin_min k_min} {
-                dict set worst $key [expr {min([dict get $worst $key], [dict get $figures $key])}]
-            }
-            dict set worst delta_max [expr {max([dict get $worst delta_max], [dict get $figures delta_max])}]
+            lappend each [figures $result $match $resistance $capacitance $capfactor $resfactor]
         }
-        set ok [expr {[dict get $worst gin_min] >= $margin_gin && [dict get $worst k_min] >= $margin_k
-                      && [dict get $worst delta_max] < 1.0}]
-        set why ""
-        if {[dict get $worst gin_min] < $margin_gin} {
-            set why "  (input conductance below the margin)"
-        } elseif {!$ok} {
-            set why "  (not unconditionally stable with the margin)"
-        }
+        set worst [worst $each]
+        set why [shortfall $worst]
+        set ok [expr {$why eq ""}]
         ::bocsize::say [format "  Rf %6.0f ohm: gain %5.2f dB, gin %6.2f mS, K %5.3f, |delta| %5.3f%s" $resistance \
             [dict get $worst gain_min] [expr {[dict get $worst gin_min] * 1e3}] [dict get $worst k_min] \
-            [dict get $worst delta_max] $why]
+            [dict get $worst delta_max] [expr {$ok ? "" : "  ($why)"}]]
         if {$ok && ($best eq "" || [dict get $worst gain_min] > [dict get $best worst gain_min])} {
             set best [dict create worst $worst match $match resistance $resistance length $length]
         }

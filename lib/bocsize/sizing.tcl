@@ -111,7 +111,7 @@ proc ::bocsize::rf::delta {s} {
     sub [mul $s11 $s22] [mul $s12 $s21]
 }
 
-# Edwards-Sinsky mu, above 1 when the two-port is unconditionally stable
+# Edwards-Sinsky mu
 proc ::bocsize::rf::mu {s} {
     set delta [delta $s]
     lassign $s s11 s12 s21 s22

@@ -70,7 +70,7 @@ proc ::bocsize::writer::capacitor {name pins values prefix} {
     return [join $lines \n]
 }
 
-# one line per finger, with the shared diffusion of the drawn row
+# one line per finger
 # The hv model adds its 35 ohm rgo once per instance, so a lumped M2 would carry about 100 times
 # the gate resistance of its drawn fingers and hide an output instability.
 proc ::bocsize::writer::fingers {name pins model values prefix} {
