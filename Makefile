@@ -4,7 +4,6 @@ export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BOCSIZE = tclsh bin/bocsize
-CORNERS = {mos_tt mos_ss mos_ff}
 DEVICES = sg13_lv_nmos sg13_hv_nmos sg13_hv_pmos
 TOOL = $(wildcard lib/bocsize/*.tcl)
 VIEWS = bocamp_cascode.params.tcl bocamp_cascode.spice bocamp_cascode.sym \
@@ -15,17 +14,24 @@ VIEWS = bocamp_cascode.params.tcl bocamp_cascode.spice bocamp_cascode.sym \
 
 all: tables cells layout
 
-# gm/ID tables, one stamp per device
-tables: $(DEVICES:%=build/lut/%.stamp)
+# gm/ID tables at the specification corners, named by the tool itself
+define device_tables
+$(1)_TABLES := $$(shell $(BOCSIZE) lut paths -dev $(1))
+ifeq ($$($(1)_TABLES),)
+$$(error bocsize lut paths -dev $(1) named no table)
+endif
+TABLES += $$($(1)_TABLES)
+$$($(1)_TABLES) &: lib/bocsize/lut.tcl
+	$(BOCSIZE) lut build -dev $(1)
+endef
+$(foreach device,$(DEVICES),$(eval $(call device_tables,$(device))))
 
-build/lut/%.stamp: lib/bocsize/lut.tcl lib/bocsize/bocsize.tcl
-	$(BOCSIZE) lut build -dev $* -corners $(CORNERS)
-	touch $@
+tables: $(TABLES)
 
 # sized views, rebuilt beside the committed ones in cells/
 cells: build/cells/bocamp_driver.spice
 
-build/cells/bocamp_driver.spice: $(TOOL) $(DEVICES:%=build/lut/%.stamp)
+build/cells/bocamp_driver.spice: $(TOOL) lib/bocsize/topology.txt signoff/driver.limits.toml $(TABLES)
 	$(BOCSIZE) driver -cs sg13_lv_nmos -cg sg13_hv_nmos -vdd 3.3 -idd 25m -out build/cells
 
 # copy rebuilt views over the committed ones after a sizing change
@@ -41,7 +47,7 @@ views:
 # temporary folder, so parallel runs (fault builds) each get a folder of their own.
 layout: build/gds/bocamp_cascode.gds build/gds/bocamp_driver.gds
 
-build/gds/bocamp_cascode.gds build/gds/bocamp_driver.gds &: cells/bocamp_cascode.params.tcl cells/bocamp_driver.params.tcl $(wildcard layout/*.py)
+build/gds/bocamp_cascode.gds build/gds/bocamp_driver.gds &: cells/bocamp_cascode.params.tcl cells/bocamp_driver.params.tcl lib/bocsize/topology.txt $(wildcard layout/*.py)
 	mkdir -p build/tmp/layout
 	TMPDIR=$(CURDIR)/build/tmp/layout klayout -zz -r layout/generate.py -rd cell=all -rd params=cells -rd out=build/gds
 

@@ -8,7 +8,8 @@ worst corner, with real loads and parasitics, and reported only the faults that
 they could show (R1 to R19). A second review read the plan and the
 specification without simulation and added four cases (S1 to S4). Findings E1
 to E4 come from simulations of the built core after RC extraction, and their
-figures are listed under "Figures after RC extraction".
+figures are listed under "Figures after RC extraction". Finding E5 came from
+the layout generator's current check.
 
 The table gives each finding with its failing case and the test or run that
 covers it. Where that test or run is not written yet, the finding stands in
@@ -321,7 +322,7 @@ Findings
      - The dc bench prints ``im1_ma`` (M1's drain current through a probe in
        the fixture's feed). The extracted cell agrees with the schematic
        within 0.92 % in supply current and in M1's current at all three
-       corners, in the run listed below.
+       corners when E2 was mended, and within 0.2 % in the run listed below.
    * - E3 Floating nets in the extracted driver
      - The extracted ``bocamp_driver`` holds one floating net for every rppd
        (XRF, XRB and now XRG). Each is the resistor's own body, which Magic
@@ -341,15 +342,33 @@ Findings
      - medium
      - None. The design is not weakened to catch the fault.
      - ``driver:faults:cs_width_halved``
+   * - E5 Metal1 current in XM1's contact columns
+     - Each inner contact column of XM1 serves two fingers, and its current
+       leaves only through the Via1 cuts onto the straps of its net. With the
+       straps in two pairs of bands, the longest run from the active's edge
+       to a cut group was 1.545 µm of a 5.02 µm finger, so at M1's largest
+       predicted current of 19.3 mA (fast_cold) the worst column carried
+       0.297 mA against the 0.26 mA that the kit's technology LEF allows a
+       0.26 µm Metal1 column (the generator's check run on the old banding). A comment in the generator had
+       claimed 0.45 mA per finger against 0.36 mA per column.
+     - medium
+     - The generator now checks every XM1 column and cut against the LEF's
+       DC current densities and draws the fewest strap bands that pass. The
+       committed core has 5 bands (source, drain, source, drain, source),
+       with 0.2230 mA in the worst column and 0.242 mA in the worst cut. The
+       core's VSS strap to the pin is checked against 2 mA/µm per layer.
+     - ``tests/layout.test: layout-column-*, layout-cut-*, layout-strap-*``
+       hold each limit from both sides, and ``layout-column-closed-form``
+       checks the worst column against its closed form.
 
 Figures after RC extraction
 ---------------------------
 
-The figures below come from the change that redrew the core and added XRG,
-with both cells extracted with wire resistance. Gain, K, \|Δ\| and μ are from
-the sp bench and the currents and Vx from the dc bench, each run with
-``signoff sim`` at the nominal sample. The schematic columns use the same
-benches with ``--schematic``.
+The figures below come from the sign-off run and the ``signoff sim`` runs of
+the change that banded XM1's straps for its current rating (finding E5), with
+both cells extracted with wire resistance. Gain, K, \|Δ\| and μ are from the
+sp bench and the currents and Vx from the dc bench, each at the nominal sample.
+The schematic columns use the same benches with ``--schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -363,38 +382,39 @@ benches with ``--schematic``.
      - M1 (mA), schematic / extracted
      - Vx (V), extracted
    * - tt
-     - 17.25
-     - 1.551
-     - 0.840
+     - 17.34
+     - 1.543
+     - 0.839
      - 1.0010
-     - 20.27 / 20.12
-     - 18.87 / 18.71
-     - 1.033
+     - 20.27 / 20.30
+     - 18.87 / 18.90
+     - 1.031
    * - slow_hot
-     - 14.74
-     - 1.755
-     - 0.843
+     - 14.81
+     - 1.746
+     - 0.842
      - 1.0012
-     - 19.80 / 19.66
-     - 18.42 / 18.29
-     - 1.109
+     - 19.80 / 19.82
+     - 18.42 / 18.44
+     - 1.107
    * - fast_cold
-     - 19.53
-     - 1.415
-     - 0.837
+     - 19.62
+     - 1.409
+     - 0.836
      - 1.0008
-     - 20.77 / 20.58
-     - 19.33 / 19.15
-     - 0.951
+     - 20.77 / 20.80
+     - 19.33 / 19.37
+     - 0.949
 
 μ stays near 1 at every corner because its least value is at 0.1 GHz, where
 the output match's series block leaves the output port nearly lossless
 (\|S22\| near 0.999). The schematic gives 19.33, 16.75 and 21.41 dB of gain at
 the three corners, so extraction costs about 2 dB. Where that loss goes has not
-been broken down. The largest supply current of the 40 mismatch samples at tt
-was 21.21 mA, and the σ/mean of the supply current was 2.63 %. The overshoot
-of M1's current after the 10 % IREF step was 0.13 % at tt, 0 at slow_hot and
-0.31 % at fast_cold.
+been broken down. In the sign-off run, the largest supply current of the 40
+mismatch samples at tt was 21.41 mA, the σ/mean of the supply current was
+2.64 %, and the overshoot of M1's current after the 10 % IREF step was at most
+0.28 % (fast_cold). Before the strap bands of finding E5, the same benches gave
+14.74 dB at slow_hot and supply currents 0.7 % under the schematic.
 
 Cases that held
 ---------------

@@ -2,10 +2,19 @@
 
 import math
 
-from common import Box, Canvas, fail, finger_count, guard_ring, say, snap, span
+from common import (METAL1_DENSITY, VIA1_CUT, Box, Canvas, LayoutError, fail, finger_count, guard_ring,
+                    param_names, say, snap, span)
 from devices import MosRow, Resistor, finger_width, row_length, split
 
-NAMES = ["m1_w", "m1_l", "m1_ng", "m2_w", "m2_l", "m2_ng", "rg_w", "rg_l"]
+CELL = "bocamp_cascode"
+
+# drawn kind, model and nets
+DRAWN = {
+    "XM1": ("mos", "sg13_lv_nmos", ["X", "RFIN", "VSS", "VSS"]),
+    "XRG": ("rppd", "rppd", ["VCG", "G2", "VSS"]),
+    "XM2": ("fingers", "sg13_hv_nmos", ["RFOUT", "G2", "X", "VSS"]),
+}
+PINS = ["RFIN", "RFOUT", "VCG", "VSS"]
 
 ROW_GAP = 1.2
 STACK_GAP = 2.0
@@ -20,11 +29,82 @@ OUT_BUS = 4.0
 BUS_SPACE = 1.0
 BAND = 4.0
 
+# most strap bands across an XM1 finger
+MOST_BANDS = 8
+
 # M2's source and drain straps lie over the channel, so keep them apart by more than the usual 0.3 um
 M2_STRAP_GAP = 1.0
 
 
-# draw a bus on Metal2 to Metal4 and the straps that reach it on Metal2 and Metal3
+# check the topology
+def devices(table):
+    if CELL not in table:
+        fail("the topology has no cell %s" % CELL)
+    listed = {device.name: device for device in table[CELL]["devices"]}
+    for name, (kind, model, nets) in DRAWN.items():
+        device = listed.get(name)
+        if device is None:
+            fail("%s: the topology has no %s, which the layout draws" % (CELL, name))
+        if (device.kind, device.model, device.nets) != (kind, model, nets):
+            fail("%s: the topology gives %s as %s %s on %s, but the layout draws %s %s on %s"
+                 % (CELL, name, device.kind, device.model, " ".join(device.nets), kind, model, " ".join(nets)))
+    for name, device in listed.items():
+        if name not in DRAWN:
+            fail("%s: the layout cannot place %s (%s %s) from the topology" % (CELL, name, device.kind, device.model))
+    ports = sorted(port.name for port in table[CELL]["ports"])
+    if ports != sorted(PINS):
+        fail("%s: the topology gives ports %s, but the layout pins %s" % (CELL, " ".join(ports), " ".join(sorted(PINS))))
+    return listed
+
+
+# list the params
+def names(table):
+    listed = devices(table)
+    return param_names(listed.values()) + [listed["XM1"].prefix + "_id"]
+
+
+# find the worst column load
+# The contacts feed a column evenly along the active, and the current leaves the column only
+# through the Via1 cuts onto the straps of its net. Between two cut groups it drains half each way.
+def column_load(rows, finger_current):
+    column, rating, cut = 0.0, 1.0, 0.0
+    for row in rows:
+        fingers = len(row.polys)
+        low, high = row.active.y1, row.active.y2
+        for index, groups in enumerate(row.cuts):
+            per_um = finger_current * ((index > 0) + (index < fingers)) / (high - low)
+            groups = sorted(groups)
+
+            # share out the column
+            loads = [max(0.0, min(y2, high) - max(y1, low)) for y1, y2, count in groups]
+            runs = [max(0.0, groups[0][0] - low), max(0.0, high - groups[-1][1])]
+            loads[0] += runs[0]
+            loads[-1] += runs[1]
+            for number in range(len(groups) - 1):
+                half = max(0.0, min(groups[number + 1][0], high) - max(groups[number][1], low)) / 2
+                runs.append(half)
+                loads[number] += half
+                loads[number + 1] += half
+
+            # keep the worst column
+            width = row.stripes[index].width
+            if max(runs) * per_um / (width * METAL1_DENSITY) >= column / rating:
+                column, rating = max(runs) * per_um, width * METAL1_DENSITY
+            cut = max([cut] + [load * per_um / group[2] for load, group in zip(loads, groups)])
+    return column, rating, cut
+
+
+# name an exceeded rating
+def overload(load):
+    column, rating, cut = load
+    if column > rating:
+        return "an XM1 Metal1 column carries %.4f mA, over its %.4f mA rating" % (column * 1e3, rating * 1e3)
+    if cut > VIA1_CUT:
+        return "an XM1 Via1 cut carries %.4f mA, over its %.4f mA rating" % (cut * 1e3, VIA1_CUT * 1e3)
+    return None
+
+
+# draw a side bus
 def side_bus(canvas, bus, reaches):
     for reach in reaches:
         canvas.rect("Metal2", reach)
@@ -35,15 +115,18 @@ def side_bus(canvas, bus, reaches):
     canvas.via("Metal3", bus)
 
 
-def build(layout, values):
-    fingers1 = finger_count(values, "m1_ng")
-    fingers2 = finger_count(values, "m2_ng")
-    finger1 = finger_width("XM1", values["m1_w"], fingers1)
-    finger2 = finger_width("XM2", values["m2_w"], fingers2)
-    length1, length2 = values["m1_l"], values["m2_l"]
-    canvas = Canvas(layout, "bocamp_cascode")
+def build(layout, values, table):
+    listed = devices(table)
+    m1, m2 = listed["XM1"], listed["XM2"]
+    fingers1 = finger_count(values, m1.prefix + "_ng")
+    fingers2 = finger_count(values, m2.prefix + "_ng")
+    finger1 = finger_width("XM1", values[m1.prefix + "_w"], fingers1)
+    finger2 = finger_width("XM2", values[m2.prefix + "_w"], fingers2)
+    length1, length2 = values[m1.prefix + "_l"], values[m2.prefix + "_l"]
+    canvas = Canvas(layout, CELL)
+    canvas.current = values[m1.prefix + "_id"]
 
-    # fold M2 into rows that make a roughly square block, M1 into rows no longer
+    # fold both devices into rows
     zone2 = max(finger2, 1.2)
     rows2 = max(1, round(math.sqrt(row_length(fingers2, length2) / (zone2 + ROW_GAP))))
     rows2 = min(rows2, fingers2)
@@ -53,13 +136,31 @@ def build(layout, values):
     width1 = row_length(-(-fingers1 // rows1), length1)
     zone1 = max(finger1, 1.2)
 
-    # band the XM1 straps in two pairs where the fingers are tall enough
-    # With 40 fingers each XM1 finger carries 0.45 mA of the 18 mA, and a 0.26 um Metal1 column is good for 0.36 mA.
-    pairs1 = 2 if zone1 >= 3.0 else 1
-
     # measure XRG
-    xrg = Resistor(canvas, "XRG", values, "rg", True)
+    xrg = Resistor(canvas, "XRG", values, listed["XRG"].prefix, True)
     spine_x = snap(xrg.size[0] + 0.6)
+
+    # band the XM1 straps
+    # Each band count is tried on a scratch row, and the fewest that keeps every column and cut
+    # within its rating is drawn.
+    # When none is, the count with the least overload is drawn and the check below names it.
+    finger_current = canvas.current / fingers1
+    bands1, least = 2, None
+    for bands in range(2, MOST_BANDS + 1):
+        trial = Canvas(layout, CELL + "_trial")
+        try:
+            row = MosRow(trial, "XM1", m1.model, split(fingers1, rows1)[0], finger1, length1, 0.0, 0.0, bands)
+        except LayoutError:
+            row = None
+        layout.delete_cell(trial.cell.cell_index())
+        if row is None:
+            continue
+        column, rating, cut = column_load([row], finger_current)
+        ratio = max(column / rating, cut / VIA1_CUT)
+        if least is None or ratio < least:
+            bands1, least = bands, ratio
+        if ratio <= 1.0:
+            break
 
     # place M1 under M2
     left = spine_x + SPINE + BUS_SPACE + X_BUS + BUS_SPACE + 0.5
@@ -69,24 +170,31 @@ def build(layout, values):
     y = 0.0
     lower = []
     for fingers in split(fingers1, rows1):
-        lower.append(MosRow(canvas, "XM1", "sg13_lv_nmos", fingers, finger1, length1, x1, y, pairs1))
+        lower.append(MosRow(canvas, "XM1", m1.model, fingers, finger1, length1, x1, y, bands1))
         y = snap(y + zone1 + ROW_GAP)
     y = snap(lower[-1].top + STACK_GAP + 0.6)
     upper = []
     for fingers in split(fingers2, rows2):
-        upper.append(MosRow(canvas, "XM2", "sg13_hv_nmos", fingers, finger2, length2, x2, y, 1, M2_STRAP_GAP))
+        upper.append(MosRow(canvas, "XM2", m2.model, fingers, finger2, length2, x2, y, 2, M2_STRAP_GAP))
         y = snap(y + zone2 + ROW_GAP + 0.6)
     oxide = span([row.oxide for row in upper])
     canvas.rect("ThickGateOx", oxide)
     say("  bocamp_cascode: XM1 in %d row(s), XM2 in %d row(s)" % (rows1, rows2))
 
-    # double every XM2 strap on Metal3
+    # check XM1's columns
+    column, rating, cut = load = column_load(lower, finger_current)
+    if overload(load):
+        fail("%s: %s" % (CELL, overload(load)))
+    say("  bocamp_cascode: XM1 straps in %d bands, Metal1 column %.4f mA of %.4f mA, Via1 cut %.4f mA of %.4f mA"
+        % (bands1, column * 1e3, rating * 1e3, cut * 1e3, VIA1_CUT * 1e3))
+
+    # double the XM2 straps
     for row in upper:
         for strap in row.sources + row.drains:
             canvas.rect("Metal3", strap)
             canvas.via("Metal2", strap)
 
-    # lay the X and VSS trunks over XM1
+    # lay trunks over XM1
     area1 = span([row.source for row in lower] + [row.drain for row in lower])
     pitch = TRUNK + TRUNK_SPACE
     count = int((area1.width + TRUNK_SPACE) / pitch)
@@ -110,7 +218,7 @@ def build(layout, values):
             canvas.rect("Metal4", trunk)
             canvas.via("Metal3", trunk)
 
-    # cut down where a trunk crosses a strap of its own net
+    # cut trunks to their straps
     straps = {"X": [box for row in lower for box in row.drains],
               "VSS": [box for row in lower for box in row.sources]}
     for net, boxes in trunks.items():
@@ -120,7 +228,7 @@ def build(layout, values):
                 if overlap:
                     canvas.via("Metal2", overlap.grown(-0.01), optional=True)
 
-    # join the XM2 sources on the X bus
+    # join XM2 sources on X
     # X leaves every row to the left and RFOUT to the right, and no X wire runs beside or under
     # RFOUT, because that coupling drives the non-inverting M2 unstable at high frequency.
     area2 = span([row.source for row in upper] + [row.drain for row in upper])
@@ -128,20 +236,20 @@ def build(layout, values):
     side_bus(canvas, x_bus, [Box(x_bus.x1, strap.y1, strap.x1 + 0.5, strap.y2)
                              for row in upper for strap in row.sources])
 
-    # join the XM2 drains on the RFOUT bus
+    # join XM2 drains on RFOUT
     out_x = snap(area2.x2 + BUS_SPACE)
     band_y = snap(max(row.bbox.y2 for row in upper) + BUS_SPACE)
     out_bus = Box(out_x, upper[0].drain.y1, out_x + OUT_BUS, band_y + BAND)
     side_bus(canvas, out_bus, [Box(strap.x2 - 0.5, strap.y1, out_bus.x2, strap.y2)
                                for row in upper for strap in row.drains])
 
-    # lay the RFOUT band above XM2
+    # lay the RFOUT band
     band = Box(0.0, band_y, out_bus.x2, band_y + BAND)
     canvas.stack("Metal4", "TopMetal2", Box(out_bus.x1, band.y1, out_bus.x2, band.y2))
     canvas.rect("TopMetal2", band)
     canvas.band = band
 
-    # run the VSS bus on Metal1 to Metal3 along the ring's bottom side
+    # run the VSS bus
     frame = span([row.bbox for row in lower + upper] + [area1, area2, out_bus, band]).grown(MARGIN)
     frame = Box(0, frame.y1, frame.x2, frame.y2)
     bus = Box(frame.x1, bus.y1, frame.x2, bus.y2)
@@ -166,7 +274,7 @@ def build(layout, values):
     canvas.rect("Metal1", Box(near.x1, near.y1, spine.x1 + 0.5, near.y2))
     far = xrg.pads[0][-1]
 
-    # take the M1 gate up to TopMetal2 left of the row
+    # stack the RFIN pad
     stack_right = min([area1.x1] + [trunk.x1 for trunk in trunks["X"] + trunks["VSS"]]) - 0.6
     stack = Box(stack_right - SIDE, gate1.y1, stack_right, gate1.y1 + SIDE)
     if stack.x1 < 0:
@@ -177,7 +285,7 @@ def build(layout, values):
         canvas.rect("Metal1", Box(stack.x1, gate1.y1, stack.x1 + 0.5, gate1.y2))
     pads = canvas.stack("Metal1", "TopMetal2", stack)
 
-    # ring the cell, its bottom side under the bus
+    # ring the cell
     inner = Box(frame.x1 - MARGIN, bus.y1 + 0.5, frame.x2 + MARGIN, frame.y2 + MARGIN)
     outer = guard_ring(canvas, inner)
     canvas.rect("Metal1", Box(inner.x1, bus.y1, inner.x2, inner.y1))

@@ -1,5 +1,6 @@
 # Layout helpers for the bocamp cells
 
+import collections
 import math
 import os
 import re
@@ -59,6 +60,11 @@ CUTS = {
 # least width of each metal
 WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20,
          "TopMetal1": 1.64, "TopMetal2": 2.0}
+
+# ratings in A/um and A a cut, from the kit's technology LEF (DC current density, average)
+METAL1_DENSITY = 1.0e-3
+METAL_DENSITY = 2.0e-3
+VIA1_CUT = 0.4e-3
 
 GRID = 0.005
 DBU = 0.001
@@ -159,6 +165,86 @@ def read_params(path, names):
     return values
 
 
+# topology line shapes
+NET_COUNTS = {"mos": 4, "fingers": 4, "rppd": 3, "mim": 2}
+SUFFIXES = {"mos": ("_w", "_l", "_ng"), "fingers": ("_w", "_l", "_ng"), "rppd": ("_w", "_l"),
+            "mim": ("_w", "_l", "_count"), "cell": ()}
+DIRECTIONS = ("in", "out", "inout")
+SIDES = ("left", "right")
+
+Port = collections.namedtuple("Port", "name direction side")
+Device = collections.namedtuple("Device", "kind name model prefix nets")
+
+
+# read the cell topology
+def read_topology(path):
+    if not os.path.isfile(path):
+        fail("topology file %s is missing" % path)
+    cells = {}
+    cell = None
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words or words[0].startswith("#"):
+                continue
+            where = "topology %s line %d" % (path, number)
+            keyword = words[0]
+
+            # start a cell
+            if keyword == "cell" and len(words) == 2:
+                if words[1] in cells:
+                    fail("%s: cell %s is given twice" % (where, words[1]))
+                cell = cells[words[1]] = {"ports": [], "devices": []}
+                continue
+            if cell is None:
+                fail("%s: '%s' comes before any cell line" % (where, keyword))
+
+            # take ports and skip notes
+            if keyword == "note":
+                continue
+            if keyword == "port":
+                if len(words) != 4 or words[2] not in DIRECTIONS or words[3] not in SIDES:
+                    fail("%s: a port line reads 'port NAME in|out|inout left|right'" % where)
+                if words[1] in [port.name for port in cell["ports"]]:
+                    fail("%s: port %s is given twice" % (where, words[1]))
+                cell["ports"].append(Port(*words[1:]))
+                continue
+
+            # take a device
+            if keyword not in NET_COUNTS and keyword != "cell":
+                fail("%s: unknown line kind '%s'" % (where, keyword))
+            if len(words) < 4:
+                fail("%s: a device line reads 'KIND INSTANCE MODEL PREFIX NETS'" % where)
+            kind, name, model, prefix = words[:4]
+            nets = words[4:]
+            if kind == "cell":
+                if model not in cells:
+                    fail("%s: subcell %s is not defined above" % (where, model))
+                if prefix != "-":
+                    fail("%s: subcell %s takes '-' for its prefix, got '%s'" % (where, name, prefix))
+                wanted = len(cells[model]["ports"])
+            else:
+                wanted = NET_COUNTS[kind]
+            if len(nets) != wanted:
+                fail("%s: %s %s needs %d nets, got %d" % (where, kind, name, wanted, len(nets)))
+            if name in [device.name for device in cell["devices"]]:
+                fail("%s: instance %s is given twice" % (where, name))
+            cell["devices"].append(Device(kind, name, model, prefix, nets))
+    if not cells:
+        fail("topology %s defines no cell" % path)
+    return cells
+
+
+# list the params names
+def param_names(devices):
+    names = []
+    for device in devices:
+        for suffix in SUFFIXES[device.kind]:
+            if device.prefix + suffix not in names:
+                names.append(device.prefix + suffix)
+    return names
+
+
 def finger_count(values, name):
     count = values[name]
     if abs(count - round(count)) > 1e-9 or count < 1:
@@ -204,7 +290,7 @@ class Canvas:
         self.text(metal, "pin", name, box.cx, box.cy)
         self.text(metal, "text", name, box.cx, box.cy)
 
-    # make a kit PCell, placed here unless kept for later
+    # make a kit PCell
     def pcell(self, kind, params, x, y, keep=False):
         lib = db.Library.library_by_name("SG13_dev")
         if lib is None:
@@ -232,7 +318,7 @@ class Canvas:
                 boxes.append(Box(bound.left * DBU, bound.bottom * DBU, bound.right * DBU, bound.top * DBU))
         return boxes
 
-    # fill a box with a centred cut array
+    # fill a box with cuts
     def cuts(self, layer, box, size, space, big_space=None, optional=False):
         big_space = space if big_space is None else big_space
         columns = int(math.floor((box.width + space) / (size + space) + 1e-6))
@@ -247,6 +333,7 @@ class Canvas:
         height = rows * size + (rows - 1) * space
         x0 = snap_down(box.cx - width / 2)
         y0 = snap_down(box.cy - height / 2)
+        self.last_cuts = Box(x0, y0, x0 + width, y0 + height)
         for column in range(columns):
             for row in range(rows):
                 x = x0 + column * (size + space)
@@ -254,13 +341,13 @@ class Canvas:
                 self.rect(layer, Box(x, y, x + size, y + size))
         return columns * rows
 
-    # cut from a metal to the next inside a box
+    # cut to the next metal
     def via(self, lower, box, optional=False):
         layer, size, space, big_space, below, above = CUTS[lower]
         margin = max(below, above)
         return self.cuts(layer, box.grown(-margin), size, space, big_space, optional)
 
-    # stack pads and cuts from one metal up to another
+    # stack pads and cuts
     def stack(self, lower, upper, box):
         first, last = METALS.index(lower), METALS.index(upper)
         pads = []
@@ -275,7 +362,7 @@ class Canvas:
         return pads
 
 
-# size the least pad that takes the cuts on both sides
+# size the least pad
 def pad_size(metal):
     size = WIDTH[metal]
     index = METALS.index(metal)
@@ -288,7 +375,7 @@ def pad_size(metal):
     return snap_up(size)
 
 
-# draw a substrate ring round a box
+# draw a substrate ring
 # The ring is drawn, not built from ptap1 cells: abutted ptap1 cells put contacts 0.16 um apart
 # at their joins, under Cnt.b.
 def guard_ring(canvas, inner, width=1.0):
@@ -301,7 +388,7 @@ def guard_ring(canvas, inner, width=1.0):
     implant -= db.Region(db.Box(nm(inner.x1 + 0.1), nm(inner.y1 + 0.1), nm(inner.x2 - 0.1), nm(inner.y2 - 0.1)))
     canvas.polygon("pSD", implant)
 
-    # cut full rows along the bottom and top, the sides between them
+    # cut the ring's contacts
     for y in (outer.y1, inner.y2):
         canvas.cuts("Cont", Box(outer.x1 + 0.1, y + 0.1, outer.x2 - 0.1, y + width - 0.1), 0.16, 0.2)
     for x in (outer.x1, inner.x2):

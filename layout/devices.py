@@ -10,11 +10,11 @@ KINDS = {
     "sg13_hv_pmos": "pmosHV",
 }
 
-# thick-oxide margin round every hv row, beyond the kit's own marker
+# extra thick-oxide margin
 OXIDE_MARGIN = 0.6
 
 
-# check one finger's width against what the rows can draw
+# check a finger width
 def finger_width(name, width, fingers):
     finger = width / fingers
     if finger < 0.3:
@@ -25,18 +25,19 @@ def finger_width(name, width, fingers):
     return drawn
 
 
-# one row of fingers: even columns are sources, Metal2 straps over the channel
-# (sources below drains), the gate strap under the row on poly and Metal1
+# one row of fingers
+# Even columns are sources. The Metal2 straps lie over the channel in bands from the bottom up,
+# a source band first, and the gate strap runs under the row.
 class MosRow:
 
-    def __init__(self, canvas, name, model, fingers, finger, length, x, y, pairs=1, gap=0.3):
+    def __init__(self, canvas, name, model, fingers, finger, length, x, y, bands=2, gap=0.3):
         if model not in KINDS:
             fail("%s: no layout for model %s" % (name, model))
         params = {"w": microns(finger * fingers), "l": microns(length), "ng": fingers}
         cell = canvas.pcell(KINDS[model], params, x, y)
         self.canvas = canvas
 
-        # read the kit's own columns and fingers back
+        # read the PCell back
         columns = sorted(canvas.shapes_of(cell, "Metal1"), key=lambda box: box.cx)
         polys = sorted(canvas.shapes_of(cell, "GatPoly"), key=lambda box: box.cx)
         active = span(canvas.shapes_of(cell, "Activ"))
@@ -48,7 +49,7 @@ class MosRow:
         pitch = self.columns[1].cx - self.columns[0].cx
         self.stripe = snap_down(min(0.3, pitch - 0.25) / 2) * 2
 
-        # widen the columns to take Via1, up through the strap zone
+        # widen the columns for Via1
         zone = max(self.active.height, 1.2)
         bottom, top = self.active.y1, self.active.y1 + zone
         self.stripes = []
@@ -57,9 +58,8 @@ class MosRow:
             canvas.rect("Metal1", stripe)
             self.stripes.append(stripe)
 
-        # strap sources and drains on Metal2, in bands from the bottom up
-        # More than one pair of bands shortens the Metal1 run from each contact to its cut.
-        bands = 2 * pairs
+        # strap sources and drains
+        # More bands shorten the Metal1 run from each contact to its cut.
         height = snap_down((zone - (bands - 1) * gap) / bands)
         left = self.stripes[0].x1
         right = self.stripes[-1].x2
@@ -68,14 +68,20 @@ class MosRow:
             y1 = snap(bottom + band * (height + gap))
             strap = canvas.rect("Metal2", Box(left, y1, right, top if band == bands - 1 else y1 + height))
             (self.sources if band % 2 == 0 else self.drains).append(strap)
+
+        # cut columns onto straps
+        self.cuts = []
         for index, stripe in enumerate(self.stripes):
-            for strap in self.sources if index % 2 == 0 else self.drains:
-                canvas.cuts("Via1", Box(stripe.cx - 0.095, strap.y1 + 0.06, stripe.cx + 0.095, strap.y2 - 0.06),
-                            0.19, 0.22)
+            groups = []
+            for strap in self.straps("s" if index % 2 == 0 else "d"):
+                count = canvas.cuts("Via1", Box(stripe.cx - 0.095, strap.y1 + 0.06,
+                                                stripe.cx + 0.095, strap.y2 - 0.06), 0.19, 0.22)
+                groups.append((canvas.last_cuts.y1, canvas.last_cuts.y2, count))
+            self.cuts.append(groups)
         self.source = span(self.sources)
         self.drain = span(self.drains)
 
-        # strap the gates under the row on poly and Metal1
+        # strap the gates
         low = self.active.y1
         poly_left = min(self.polys[0].x1, self.polys[0].cx - 0.2)
         poly_right = max(self.polys[-1].x2, self.polys[-1].cx + 0.2)
@@ -93,14 +99,15 @@ class MosRow:
     def straps(self, terminal):
         return {"s": self.sources, "d": self.drains}[terminal]
 
-    # run the gate strap out to x
+    # run the gate strap out
     def gate_out(self, x):
         box = Box(min(x, self.gate.x1), self.gate.y1, max(x, self.gate.x2), self.gate.y2)
         self.canvas.rect("Metal1", box)
         return box
 
 
-# add up contact, two contact-to-gate spaces and the gate per finger
+# measure a row
+# Each finger takes a contact, two contact-to-gate spaces and the gate.
 def row_length(fingers, length):
     return fingers * (0.38 + length) + 0.30
 
@@ -111,8 +118,9 @@ def split(fingers, rows):
     return [base + (1 if index < extra else 0) for index in range(rows)]
 
 
-# one transistor folded into rows: the gate column on the left, Metal3 trunks over the
-# rows alternating source and drain, all ending at the block's bottom edge as drops
+# one transistor folded into rows
+# The Metal3 trunks over the rows alternate source and drain and end at the block's bottom edge,
+# where they are dropped onto the buses.
 class MosBlock:
     TRUNK = 0.8
     TRUNK_SPACE = 0.3
@@ -124,7 +132,7 @@ class MosBlock:
         rows = max(1, math.ceil(row_length(fingers, length) / longest))
         rows = min(rows, fingers)
 
-        # place the gate column, then the rows
+        # place gate column and rows
         column = Box(x, y, x + 0.6, y + 0.6)
         zone = max(finger, 1.2)
         self.rows = []
@@ -139,7 +147,7 @@ class MosBlock:
         canvas.stack("Metal1", "Metal3", column)
         self.drops = [(nets["g"], column)]
 
-        # widen the straps of a short row, so that two trunks of 0.5 um fit over them
+        # widen short rows for two trunks
         straps = span([row.source for row in self.rows] + [row.drain for row in self.rows])
         least = 2 * 0.5 + self.TRUNK_SPACE
         if straps.width < least:
@@ -176,7 +184,7 @@ class MosBlock:
         self.active = span([row.active for row in self.rows])
 
 
-# a straight rppd, measured first and placed later
+# straight rppd, placed later
 class Resistor:
 
     def __init__(self, canvas, name, values, prefix, turned):
@@ -191,7 +199,7 @@ class Resistor:
         if len(heads) != 2:
             fail("%s: rppd drew %d heads" % (name, len(heads)))
 
-        # turn a quarter so that the body runs along x
+        # turn the body along x
         self.turned = turned
         if turned:
             turn = lambda box: Box(-box.y2, box.x1, -box.y1, box.x2)
@@ -201,7 +209,7 @@ class Resistor:
         self.origin = (-body.x1, -body.y1)
         self.size = (body.width, body.height)
 
-    # put the body's lower left corner at (x, y) and take the heads up to a metal
+    # place and raise the heads
     def place(self, x, y, upper):
         self.canvas.insert(self.cell, 1 if self.turned else 0, x + self.origin[0], y + self.origin[1])
         self.heads = [box.moved(x, y) for box in self.heads]
@@ -210,7 +218,7 @@ class Resistor:
         return self
 
 
-# place one cmim unit with its Metal5 plate from (x, y)
+# place one cmim unit
 def mim(canvas, values, prefix, x, y):
     width, length = values[prefix + "_w"], values[prefix + "_l"]
     cell = canvas.pcell("cmim", {"w": microns(width), "l": microns(length)}, 0, 0, keep=True)

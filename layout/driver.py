@@ -1,40 +1,35 @@
 # Driver: bias network, bypass and feedback around the cascode
 
+import types
+
 import cascode
-from common import Box, Canvas, fail, finger_count, guard_ring, pad_size, say, snap, span
+from common import METAL_DENSITY, Box, Canvas, fail, finger_count, guard_ring, pad_size, param_names, say, snap, span
 from devices import MosBlock, Resistor, mim
 
-TRANSISTORS = ["mn0", "mn1", "mn2", "mp0", "mp1", "mp2", "m2b", "m2r", "m1r", "msf"]
-NAMES = ([prefix + suffix for prefix in TRANSISTORS for suffix in ("_w", "_l", "_ng")]
-         + ["rb_w", "rb_l", "rf_w", "rf_l"]
-         + [prefix + suffix for prefix in ("ct", "ccg", "cbo", "cf") for suffix in ("_w", "_l", "_count")])
+CELL = "bocamp_driver"
 
-# name, model, prefix, drain, gate, source
-PMOS = [
-    ("XMP0", "sg13_hv_pmos", "mp0", "PB", "PB", "VDD"),
-    ("XMP1", "sg13_hv_pmos", "mp1", "VTOP", "PB", "VDD"),
-    ("XMP2", "sg13_hv_pmos", "mp2", "VCG", "PB", "VDD"),
-]
-NMOS = [
-    ("XMN0", "sg13_hv_nmos", "mn0", "IREF", "IREF", "VSS"),
-    ("XMN1", "sg13_hv_nmos", "mn1", "PB", "IREF", "VSS"),
-    ("XMN2", "sg13_hv_nmos", "mn2", "VREP", "IREF", "VSS"),
-    ("XM2B", "sg13_hv_nmos", "m2b", "VCG", "VCG", "VRB"),
-    ("XM2R", "sg13_hv_nmos", "m2r", "VTOP", "VCG", "XR"),
-    ("XMSF", "sg13_hv_nmos", "msf", "VDD", "VTOP", "VREP"),
-]
-THIN = [("XM1R", "sg13_lv_nmos", "m1r", "XR", "VREP", "VSS")]
-CLAMP = [
-    ("XMC1", "sg13_lv_nmos", "mc", "VREP", "VREP", "NC"),
-    ("XMC2", "sg13_lv_nmos", "mc", "NC", "NC", "VSS"),
-]
-CLAMP_NAMES = ["mc_w", "mc_l", "mc_ng"]
+# groups by model and their bodies
+GROUPS = {"sg13_hv_pmos": "pmos", "sg13_hv_nmos": "thick", "sg13_lv_nmos": "thin"}
+BODIES = {"pmos": "VDD", "thick": "VSS", "thin": "VSS"}
 
-# channel buses from the bottom up; VCG lowest, so its drop to the core crosses no other drop
-# VDD is drawn twice as wide because MP1 sits further from the pin than MP0, and any drop
-# between their sources scales the replica current.
+# singly placed devices
+PLACED = {
+    "X1": ("cell", cascode.CELL),
+    "XRB": ("rppd", "rppd"),
+    "XRF": ("rppd", "rppd"),
+    "XCT": ("mim", "cap_cmim"),
+    "XCCG": ("mim", "cap_cmim"),
+    "XCBO": ("mim", "cap_cmim"),
+    "XCF": ("mim", "cap_cmim"),
+}
+
+# channel buses from the bottom up
+# VCG runs lowest, so its drop to the core crosses no other drop. VDD is drawn twice as wide
+# because MP1 sits further from the pin than MP0, and any drop between their sources scales the
+# replica current.
 BUSES = ["VCG", "VSS", "VDD", "IREF", "PB", "VREP", "VRB", "XR", "VTOP", "NC"]
 BUS_WIDTH = {"VSS": 1.2, "VDD": 2.4}
+BUS_PINS = ["VDD", "IREF", "VREP"]
 BUS_SPACE = 0.4
 GAP = 3.0
 MARGIN = 1.0
@@ -44,8 +39,84 @@ UNITS_PER_ROW = 3
 SENSED = ["XM1R"]
 SENSE_WIDTH = 3.0
 
+# core VSS strap width
+GROUND_WIDTH = 16.0
 
-# drop from TopMetal2 to a Metal4 bus, with no Metal3 on the way
+
+# check the topology
+def plan(table):
+    cascode.devices(table)
+    if CELL not in table:
+        fail("the topology has no cell %s" % CELL)
+    listed = {device.name: device for device in table[CELL]["devices"]}
+    for name, (kind, model) in PLACED.items():
+        device = listed.get(name)
+        if device is None:
+            fail("%s: the topology has no %s, which the layout draws" % (CELL, name))
+        if (device.kind, device.model) != (kind, model):
+            fail("%s: the topology gives %s as %s %s, but the layout draws %s %s"
+                 % (CELL, name, device.kind, device.model, kind, model))
+
+    # group the transistors
+    groups = {"pmos": [], "thick": [], "thin": []}
+    for device in table[CELL]["devices"]:
+        if device.name in PLACED:
+            continue
+        if device.kind != "mos" or device.model not in GROUPS:
+            fail("%s: the layout cannot place %s (%s %s) from the topology" % (CELL, device.name, device.kind, device.model))
+        group = GROUPS[device.model]
+        if device.nets[3] != BODIES[group]:
+            fail("%s: the topology puts %s's body on %s, but the layout draws every %s body on %s"
+                 % (CELL, device.name, device.nets[3], device.model, BODIES[group]))
+        for net in device.nets[:3]:
+            if net not in BUSES:
+                fail("%s: %s's net %s is not among the drawn buses %s" % (CELL, device.name, net, " ".join(BUSES)))
+        groups[group].append(device)
+    if not groups["pmos"] or not groups["thick"] + groups["thin"]:
+        fail("%s: the layout needs both a pmos and an nmos in the topology" % CELL)
+    sensed = [device for device in groups["thin"] + groups["thick"] if device.name in SENSED]
+    if len(sensed) != len(SENSED):
+        fail("%s: the topology lacks %s, whose source the sense wire ties to the core" % (CELL, " ".join(SENSED)))
+
+    # map the core ports
+    core = dict(zip([port.name for port in table[cascode.CELL]["ports"]], listed["X1"].nets))
+    resistor, feed = listed["XRF"].nets, listed["XCF"].nets
+
+    # check the direct joins
+    if sorted(resistor[:2]) != sorted([feed[0], core["RFOUT"]]):
+        fail("%s: the layout joins XRF's heads to XCF's top plate and X1's RFOUT, but the topology puts them on %s"
+             % (CELL, " and ".join(resistor[:2])))
+    joins = [("XCF's bottom plate", feed[1], "X1's RFIN", core["RFIN"])]
+    joins += [("%s's source" % device.name, device.nets[2], "X1's VSS", core["VSS"]) for device in sensed]
+    joins += [("X1's VSS", core["VSS"], "the ring", "VSS")]
+    joins += [("%s's body" % name, listed[name].nets[2], "the ring", "VSS") for name in ("XRB", "XRF")]
+    joins += [("%s's bottom plate" % name, listed[name].nets[1], "the ring", "VSS") for name in ("XCT", "XCCG", "XCBO")]
+    for first, first_net, second, second_net in joins:
+        if first_net != second_net:
+            fail("%s: the layout joins %s to %s, but the topology puts them on %s and %s"
+                 % (CELL, first, second, first_net, second_net))
+
+    # check the buses and pins
+    needed = {net for device in sum(groups.values(), []) for net in device.nets[:3]}
+    needed |= set(listed["XRB"].nets[:2]) | {listed["XCT"].nets[0], listed["XCCG"].nets[0], core["VCG"], "VSS"}
+    needed |= set(BUS_PINS)
+    for net in sorted(needed - set(BUSES)):
+        fail("%s: net %s of the topology is not among the drawn buses %s" % (CELL, net, " ".join(BUSES)))
+    pins = {core["RFIN"], core["RFOUT"], core["VSS"], listed["XCBO"].nets[0]} | set(BUS_PINS)
+    ports = {port.name for port in table[CELL]["ports"]}
+    if ports != pins:
+        fail("%s: the topology gives ports %s, but the layout pins %s" % (CELL, " ".join(sorted(ports)), " ".join(sorted(pins))))
+    return types.SimpleNamespace(groups=groups, devices=listed, core=core,
+                                 buses=[net for net in BUSES if net in needed])
+
+
+# list the params
+def names(table):
+    plan(table)
+    return param_names(table[CELL]["devices"])
+
+
+# drop TopMetal2 to Metal4
 def riser(canvas, x, bus):
     centre = Box(x, bus.cy - 1.0, x + 2.0, bus.cy + 1.0)
     top = canvas.rect("TopMetal2", centre)
@@ -85,25 +156,16 @@ def cap_rows(canvas, values, prefix, x, y):
     return rows
 
 
-def build(layout, core_values, values):
-    core = cascode.build(layout, core_values)
-    canvas = Canvas(layout, "bocamp_driver")
+def build(layout, core_values, values, table):
+    drawn = plan(table)
+    placed, core_nets = drawn.devices, drawn.core
+    core = cascode.build(layout, core_values, table)
+    canvas = Canvas(layout, CELL)
     say("  bocamp_driver: cascode placed as subcell %s" % core.name)
     parts = []
 
-    # draw the VREP clamp only when the sizing has one
-    given = [name for name in CLAMP_NAMES if name in values]
-    if given and len(given) < len(CLAMP_NAMES):
-        fail("bocamp_driver: params give %s but not all of %s" % (", ".join(given), ", ".join(CLAMP_NAMES)))
-    for name in given:
-        if not values[name] > 0:
-            fail("bocamp_driver: '%s' must be positive, got %g" % (name, values[name]))
-    thin = THIN + (CLAMP if given else [])
-    buses_used = BUSES if given else [net for net in BUSES if net != "NC"]
-    say("  bocamp_driver: %s" % ("with the VREP clamp XMC1, XMC2" if given else "no VREP clamp in the params"))
-
-    # place the feedback capacitors, their bottom plates on an RFIN strip below
-    feed_rows = cap_rows(canvas, values, "cf", 0.0, 5.0)
+    # place the feedback capacitors
+    feed_rows = cap_rows(canvas, values, placed["XCF"].prefix, 0.0, 5.0)
     feed_units = [unit for row in feed_rows for unit in row]
     feed_area = span([unit["plate"] for unit in feed_units])
     feed = Box(feed_area.x1, 1.0, feed_area.x2, 5.0)
@@ -115,8 +177,8 @@ def build(layout, core_values, values):
     parts.append(feed_area)
     first_plate = span([unit["top"] for unit in feed_rows[0]])
 
-    # place the core beside them, its RFIN pad level with the strip
-    xrf = Resistor(canvas, "XRF", values, "rf", False)
+    # place the core beside them
+    xrf = Resistor(canvas, "XRF", values, placed["XRF"].prefix, False)
     column = feed_area.x2 + 2.5
     column_width = max(xrf.size[0], pad_size("TopMetal2"))
     outline = core.outline
@@ -128,7 +190,7 @@ def build(layout, core_values, values):
     core_ports = {name: box.moved(core_x, core_y) for name, box in core.ports.items()}
     parts.append(core_box)
 
-    # stand XRF between them, NF at its foot and RFOUT at its head
+    # stand XRF between them
     # The NF strap keeps 5 um from the RFIN strip, as TM2.bR asks beside a long run of wide TopMetal2.
     length = xrf.heads[1].cy - xrf.heads[0].cy
     lowest = max(feed.y2 + 5.0, first_plate.y1 + 0.5)
@@ -150,7 +212,7 @@ def build(layout, core_values, values):
         canvas.rect("TopMetal2", Box(strap.x1, strap.y1, strap.x1 + 3.0, extra.y2))
     parts.append(xrf.bbox)
 
-    # join the XRF head to the core's RFOUT plane
+    # join XRF to RFOUT
     link = band.x1 + 2.5
     canvas.rect("TopMetal2", Box(head_pad.x1, head_pad.y1, link, head_pad.y2))
     canvas.rect("TopMetal2", Box(link - 2.0, min(head_pad.y1, band.y1), link, max(head_pad.y2, band.y2)))
@@ -162,18 +224,20 @@ def build(layout, core_values, values):
     sense = Box(0.0, y, 0.0, y + SENSE_WIDTH)
     y = snap(y + SENSE_WIDTH + BUS_SPACE)
     buses = {}
-    for net in buses_used:
+    for net in drawn.buses:
         width = BUS_WIDTH.get(net, 0.8)
         buses[net] = Box(0.0, y, 0.0, y + width)
         y = snap(y + width + BUS_SPACE)
     base = snap(y + 0.6)
 
-    # place the pmos over an ntap in one well
+    # place the pmos island
     drops = []
     blocks = []
     x = 1.8
-    for name, model, prefix, drain, gate, source in PMOS:
-        block = MosBlock(canvas, name, model, values, prefix, {"d": drain, "g": gate, "s": source}, x, base + 2.0)
+    for device in drawn.groups["pmos"]:
+        drain, gate, source = device.nets[:3]
+        block = MosBlock(canvas, device.name, device.model, values, device.prefix,
+                         {"d": drain, "g": gate, "s": source}, x, base + 2.0)
         blocks.append(block)
         drops += block.drops
         x = snap(block.bbox.x2 + 1.2)
@@ -181,9 +245,10 @@ def build(layout, core_values, values):
     tie_box = Box(0.3, base + 0.4, island.x2, base + 1.4)
     canvas.pcell("ntap1", {"w": "%gu" % round(tie_box.width, 3), "l": "1u"}, tie_box.x1, tie_box.y1)
     tie = canvas.stack("Metal1", "Metal3", Box(0.45, tie_box.y1 + 0.1, 1.05, tie_box.y2 - 0.1))[-1]
-    drops.append(("VDD", tie))
+    drops.append((BODIES["pmos"], tie))
 
-    # add a second ntap over a tall island, for the 20 um latch-up reach
+    # add a second ntap
+    # A tall island needs one at its top to keep every device within the 20 um latch-up reach.
     reach = max(block.active.y2 for block in blocks) - tie_box.y2
     if reach > 15.0:
         top_box = Box(0.3, island.y2 + 0.4, island.x2, island.y2 + 1.4)
@@ -195,16 +260,18 @@ def build(layout, core_values, values):
     canvas.rect("ThickGateOx", well)
     parts.append(well)
 
-    # place the nmos over a ptap, the thin one apart from the thick oxide
+    # place the nmos row
     start = snap(well.x2 + 2.0)
     x = start + 1.6
     sensed = []
-    for group, gap in ((NMOS, 1.2), (thin, 1.6)):
+    for group, gap in (("thick", 1.2), ("thin", 1.6)):
         x = snap(x + gap - 1.2)
-        for name, model, prefix, drain, gate, source in group:
-            block = MosBlock(canvas, name, model, values, prefix, {"d": drain, "g": gate, "s": source}, x, base + 2.0)
+        for device in drawn.groups[group]:
+            drain, gate, source = device.nets[:3]
+            block = MosBlock(canvas, device.name, device.model, values, device.prefix,
+                             {"d": drain, "g": gate, "s": source}, x, base + 2.0)
             blocks.append(block)
-            if name in SENSED:
+            if device.name in SENSED:
                 sensed.append(block)
                 drops += [(net, box) for net, box in block.drops if net != source]
             else:
@@ -213,19 +280,19 @@ def build(layout, core_values, values):
     tie_box = Box(start, base + 0.4, blocks[-1].bbox.x2, base + 1.4)
     canvas.pcell("ptap1", {"w": "%gu" % round(tie_box.width, 3), "l": "1u"}, tie_box.x1, tie_box.y1)
     tie = canvas.stack("Metal1", "Metal3", Box(start + 0.15, tie_box.y1 + 0.1, start + 0.75, tie_box.y2 - 0.1))[-1]
-    drops.append(("VSS", tie))
+    drops.append((BODIES["thick"], tie))
     x = snap(x + 0.4)
 
     # lay XRB along the row
-    xrb = Resistor(canvas, "XRB", values, "rb", True).place(x, base + 0.5, "Metal3")
-    drops += [("VRB", xrb.pads[0][-1]), ("VSS", xrb.pads[1][-1])]
+    xrb = Resistor(canvas, "XRB", values, placed["XRB"].prefix, True).place(x, base + 0.5, "Metal3")
+    drops += [(placed["XRB"].nets[0], xrb.pads[0][-1]), (placed["XRB"].nets[1], xrb.pads[1][-1])]
     parts += [block.bbox for block in blocks] + [xrb.bbox]
     strip_right = xrb.bbox.x2
     say("  bocamp_driver: %d transistors and XRB placed" % len(blocks))
 
-    # place the VTOP capacitor right of the row
+    # place XCT right of the row
     rise_x = snap(strip_right + 1.0)
-    ct_rows = cap_rows(canvas, values, "ct", rise_x + 4.0, buses["VCG"].y1)
+    ct_rows = cap_rows(canvas, values, placed["XCT"].prefix, rise_x + 4.0, buses["VCG"].y1)
     ct_units = [unit for row in ct_rows for unit in row]
     ct_area = span([unit["plate"] for unit in ct_units])
     parts.append(ct_area)
@@ -238,17 +305,17 @@ def build(layout, core_values, values):
         if net in ("VCG", "VSS") and box.x2 + 0.5 > return_x and box.x1 - 0.5 < return_x + SENSE_WIDTH:
             return_x = snap(box.x2 + 0.5)
 
-    # draw the buses and drop each terminal onto its own
+    # draw buses and drops
     right = max(rise_x + 2.5, core_ports["VCG"].x2 + 1.0, return_x + SENSE_WIDTH)
-    for net in buses_used:
+    for net in drawn.buses:
         buses[net] = canvas.rect("Metal4", Box(0.0, buses[net].y1, right, buses[net].y2))
     for net, box in drops:
         bus = buses[net]
         drop = canvas.rect("Metal3", Box(box.x1, bus.y1, box.x2, box.y2))
         canvas.via("Metal3", drop.overlap(bus))
     vcg = core_ports["VCG"]
-    drop = canvas.rect("Metal3", Box(vcg.x1, vcg.y1, vcg.x2, buses["VCG"].y2))
-    canvas.via("Metal3", drop.overlap(buses["VCG"]))
+    drop = canvas.rect("Metal3", Box(vcg.x1, vcg.y1, vcg.x2, buses[core_nets["VCG"]].y2))
+    canvas.via("Metal3", drop.overlap(buses[core_nets["VCG"]]))
     canvas.via("Metal2", drop.overlap(vcg))
 
     # tie XM1R's source to the core
@@ -268,8 +335,8 @@ def build(layout, core_values, values):
     canvas.via("Metal3", descent.overlap(track))
     canvas.rect("Metal3", Box(core_vss.x2 - 2.0, core_vss.y1, descent.x2, core_vss.y2))
 
-    # feed the CT units from the VTOP bus
-    pad = riser(canvas, rise_x, buses["VTOP"])
+    # feed XCT from its bus
+    pad = riser(canvas, rise_x, buses[placed["XCT"].nets[0]])
     for row in ct_rows:
         plates = span([unit["top"] for unit in row])
         height = min(10.0, plates.height - 1.0)
@@ -277,16 +344,16 @@ def build(layout, core_values, values):
         strap = top_strap(canvas, row, centre, height)
         canvas.rect("TopMetal2", span([pad, Box(pad.x1, strap.y1, strap.x2, strap.y2)]))
 
-    # place the bypass capacitors above the row, VCG then VBO
+    # place the bypass capacitors
     row_top = max(box.y2 for box in parts)
-    ccg_rows = cap_rows(canvas, values, "ccg", 0.0, snap(row_top + GAP))
-    cbo_rows = cap_rows(canvas, values, "cbo", 0.0, ccg_rows[-1][0]["plate"].y2)
+    ccg_rows = cap_rows(canvas, values, placed["XCCG"].prefix, 0.0, snap(row_top + GAP))
+    cbo_rows = cap_rows(canvas, values, placed["XCBO"].prefix, 0.0, ccg_rows[-1][0]["plate"].y2)
     ccg_straps = []
     for row in ccg_rows:
         plates = span([unit["top"] for unit in row])
         ccg_straps.append(top_strap(canvas, row, plates.cy, min(10.0, plates.height - 1.0)))
     canvas.rect("TopMetal2", Box(ccg_straps[0].x1, ccg_straps[0].y1, ccg_straps[0].x1 + 3.0, ccg_straps[-1].y2))
-    pad = riser(canvas, 0.5, buses["VCG"])
+    pad = riser(canvas, 0.5, buses[placed["XCCG"].nets[0]])
     canvas.rect("TopMetal2", Box(pad.x1, pad.y1, pad.x2, ccg_straps[0].y2))
     cbo_straps = []
     for row in cbo_rows:
@@ -303,7 +370,7 @@ def build(layout, core_values, values):
     inner = frame.grown(MARGIN)
     outer = guard_ring(canvas, inner)
 
-    # tie the bypass bottom plates to the ring on their near sides
+    # tie bottom plates to the ring
     for row in ccg_rows + cbo_rows + ct_rows:
         plates = span([unit["plate"] for unit in row])
         sides = []
@@ -315,24 +382,30 @@ def build(layout, core_values, values):
             canvas.rect("Metal5", span([side, Box(plates.x1 + 0.5, side.y1, plates.x2 - 0.5, side.y2)]))
             canvas.stack("Metal1", "Metal5", side)
 
-    # tie the VSS bus and the core's ring to the outer ring
+    # tie VSS to the ring
     vss = buses["VSS"]
     canvas.rect("Metal4", Box(inner.x1 - 1.0, vss.y1, vss.x2, vss.y2))
     canvas.stack("Metal1", "Metal4", Box(inner.x1 - 1.0, vss.y1, inner.x1, vss.y2))
     for x in (core_box.x1 + 2.0, core_box.x2 - 6.0):
         canvas.rect("Metal1", Box(x, inner.y1 - 0.5, x + 4.0, core_box.y1 + 0.5))
 
-    # run the core's VSS bus down to the edge on Metal2 and Metal3
-    # The strap is 16 um wide, for the 18 mA drain current at 2 mA/um.
+    # check the core's VSS strap
+    rating = 2 * GROUND_WIDTH * METAL_DENSITY
+    if core.current > rating:
+        fail("%s: the core's VSS strap carries %.2f mA, over its %.2f mA rating on Metal2 and Metal3"
+             % (CELL, core.current * 1e3, rating * 1e3))
+    say("  bocamp_driver: core VSS strap %.2f mA of %.2f mA" % (core.current * 1e3, rating * 1e3))
+
+    # run the VSS strap down
     ground = core_ports["VSS"]
-    ground = Box(ground.cx - 8.0, outer.y1, ground.cx + 8.0, ground.y2)
+    ground = Box(ground.cx - GROUND_WIDTH / 2, outer.y1, ground.cx + GROUND_WIDTH / 2, ground.y2)
     for metal in ("Metal2", "Metal3"):
         canvas.rect(metal, ground)
     canvas.via("Metal2", Box(ground.x1, outer.y1, ground.x2, core_box.y1))
     canvas.via("Metal1", Box(ground.x1, outer.y1, ground.x2, inner.y1))
 
     # return the bias VSS to the pin
-    # The ring also carries part of the core's 18 mA, so the bias current gets a path of its own.
+    # The ring also carries part of the core's current, so the bias current gets a path of its own.
     back = canvas.rect("Metal3", Box(return_x, outer.y1, return_x + SENSE_WIDTH, vss.y2))
     foot = canvas.rect("Metal4", Box(ground.x1, outer.y1, back.x2, snap(core_box.y1 - 0.3)))
     canvas.via("Metal3", foot.overlap(ground))
@@ -341,16 +414,16 @@ def build(layout, core_values, values):
 
     # label the ports
     canvas.rect("TopMetal2", Box(outer.x1, feed.y1, core_ports["RFIN"].x1 + 1.0, feed.y2))
-    canvas.pin("TopMetal2", "RFIN", Box(outer.x1, feed.y1, outer.x1 + 3.0, feed.y2))
+    canvas.pin("TopMetal2", core_nets["RFIN"], Box(outer.x1, feed.y1, outer.x1 + 3.0, feed.y2))
     rfout = Box(band.x2 - 2.0, band.y2 - min(band.height, 6.0), outer.x2, band.y2)
     canvas.rect("TopMetal2", rfout)
-    canvas.pin("TopMetal2", "RFOUT", Box(outer.x2 - 3.0, rfout.y1, outer.x2, rfout.y2))
-    canvas.pin("TopMetal2", "VBO", cbo_straps[0])
-    for net in ("VDD", "IREF", "VREP"):
+    canvas.pin("TopMetal2", core_nets["RFOUT"], Box(outer.x2 - 3.0, rfout.y1, outer.x2, rfout.y2))
+    canvas.pin("TopMetal2", placed["XCBO"].nets[0], cbo_straps[0])
+    for net in BUS_PINS:
         bus = buses[net]
         canvas.rect("Metal4", Box(outer.x1, bus.y1, bus.x2, bus.y2))
         canvas.pin("Metal4", net, Box(outer.x1, bus.y1, outer.x1 + 3.0, bus.y2))
-    canvas.pin("Metal3", "VSS", Box(ground.x1, outer.y1, ground.x2, outer.y1 + 2.0))
+    canvas.pin("Metal3", core_nets["VSS"], Box(ground.x1, outer.y1, ground.x2, outer.y1 + 2.0))
 
     say("  bocamp_driver: %d devices placed, %.1f x %.1f um = %.0f um2"
         % (canvas.devices, outer.width, outer.height, outer.width * outer.height))

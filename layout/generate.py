@@ -11,9 +11,10 @@ import klayout.db as db
 
 import cascode
 import driver
-from common import LayoutError, read_params, say, write_gds
+from common import LayoutError, read_params, read_topology, say, write_gds
 
 CELLS = ["bocamp_cascode", "bocamp_driver"]
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 # read a -rd name=value option
@@ -33,22 +34,29 @@ def main():
     chosen = option("cell", "all")
     params = option("params", "cells")
     out = option("out", "build/gds")
+    topology = option("topology", os.path.join(ROOT, "lib", "bocsize", "topology.txt"))
     cells = CELLS if chosen == "all" else [chosen]
     for cell in cells:
         if cell not in CELLS:
             raise LayoutError("unknown cell '%s'; pick one of %s or all" % (cell, ", ".join(CELLS)))
 
-    # build each cell in a layout of its own
+    # read every input before drawing
+    say("reading topology %s" % topology)
+    table = read_topology(topology)
+    say("reading params from %s" % params)
+    core_values = read_params(os.path.join(params, "bocamp_cascode.params.tcl"), cascode.names(table))
+    if "bocamp_driver" in cells:
+        values = read_params(os.path.join(params, "bocamp_driver.params.tcl"), driver.names(table))
+
+    # build each cell separately
     for cell in cells:
         started = time.time()
-        say("%s: reading params" % cell)
+        say("%s: building" % cell)
         layout = new_layout()
-        values = read_params(os.path.join(params, "bocamp_cascode.params.tcl"), cascode.NAMES)
         if cell == "bocamp_cascode":
-            top = cascode.build(layout, values).cell
+            top = cascode.build(layout, core_values, table).cell
         else:
-            extra = read_params(os.path.join(params, "bocamp_driver.params.tcl"), driver.NAMES)
-            top = driver.build(layout, values, extra).cell
+            top = driver.build(layout, core_values, values, table).cell
         write_gds(layout, top, os.path.join(out, cell + ".gds"))
         say("%s: done in %.1f s" % (cell, time.time() - started))
 

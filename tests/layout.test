@@ -34,6 +34,32 @@ proc params_copy {folder changes {drop {}}} {
     }
 }
 
+# copy the committed topology, with some text replaced
+proc topology_copy {folder changes} {
+    set channel [open [file join $::root lib bocsize topology.txt]]
+    set text [read $channel]
+    close $channel
+    foreach {old new} $changes {
+        set old [subst -nocommands -novariables $old]
+        if {[string first $old $text] < 0} {error "topology.txt has no text '$old'"}
+        set text [string map [list $old [subst -nocommands -novariables $new]] $text]
+    }
+    set path [file join $folder topology.txt]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# tell whether a run stopped on one error line, its last, and wrote no GDS
+proc refused {code output out} {
+    set lines [split [string trimright $output \n] \n]
+    if {[lindex $lines end] eq "child process exited abnormally"} {set lines [lrange $lines 0 end-1]}
+    set errors [llength [lsearch -all $lines "layout: error: *"]]
+    set written [llength [glob -nocomplain -directory $out *.gds]]
+    list $code $errors [string match "layout: error: *" [lindex $lines end]] $written
+}
+
 set base [scratch layout]
 puts "generating both cells from the committed params"
 lassign [generate cells [file join $base gds]] status log
@@ -90,5 +116,161 @@ test layout-zero-fingers {a finger count of zero is refused} -body {
     lassign [generate $folder [file join $folder gds] -rd cell=bocamp_cascode] code output
     list $code [regexp {'m2_ng' must be positive} $output]
 } -result {1 1}
+
+test layout-column-over {an M1 current 1 % past the Metal1 column rating stops the core} -body {
+    set folder [file join $base column_over]
+    file mkdir $folder
+    params_copy $folder {m1_w 60.0 m1_id 0.00713}
+    puts "  generating the core with 1.5 um M1 fingers at 7.13 mA, one column 1 % over"
+    lassign [generate $folder [file join $folder gds] -rd cell=bocamp_cascode] code output
+    concat [refused $code $output [file join $folder gds]] \
+        [regexp {an XM1 Metal1 column carries 0\.262\d mA, over its 0\.2600 mA rating} $output]
+} -result {1 1 1 0 1}
+
+test layout-column-under {an M1 current 1 % under the Metal1 column rating builds} -body {
+    set folder [file join $base column_under]
+    file mkdir $folder
+    params_copy $folder {m1_w 60.0 m1_id 0.00699}
+    puts "  generating the core with 1.5 um M1 fingers at 6.99 mA"
+    lassign [generate $folder [file join $folder gds] -rd cell=bocamp_cascode] code output
+    list $code [file exists [file join $folder gds bocamp_cascode.gds]] [regexp {XM1 straps in 2 bands} $output]
+} -result {0 1 1}
+
+# The top drain band's cuts end 3.86 um up the 5.02 um finger, so 1.16 um of a drain column
+# drains through them, and the column serves two fingers of 19.3/40 mA.
+test layout-column-closed-form {the committed core's worst column matches its closed form} -body {
+    puts "  generating the core from the committed params"
+    lassign [generate cells [file join $base closed_form gds] -rd cell=bocamp_cascode] code output
+    if {![regexp {XM1 straps in (\d+) bands, Metal1 column ([0-9.]+) mA} $output -> bands column]} {
+        return "no column line in: $output"
+    }
+    set expected [expr {2 * 19.3 / 40 * 1.16 / 5.02}]
+    puts [format "  %d bands, column %.4f mA, closed form %.4f mA" $bands $column $expected]
+    list $code $bands [expr {abs($column - $expected) / $expected < 0.01}]
+} -result {0 5 1}
+
+test layout-few-bands {a small M1 current needs only two strap bands} -body {
+    set folder [file join $base few_bands]
+    file mkdir $folder
+    params_copy $folder {m1_id 0.009}
+    puts "  generating the core with M1 at 9 mA"
+    lassign [generate $folder [file join $folder gds] -rd cell=bocamp_cascode] code output
+    list $code [regexp {XM1 straps in 2 bands} $output]
+} -result {0 1}
+
+test layout-cut-over {an M1 current 1 % past the Via1 cut rating stops the core} -body {
+    set folder [file join $base cut_over]
+    file mkdir $folder
+    params_copy $folder {m1_id 0.02678}
+    puts "  generating the core with M1 at 26.78 mA, one cut 1 % over in the best banding"
+    lassign [generate $folder [file join $folder gds] -rd cell=bocamp_cascode] code output
+    concat [refused $code $output [file join $folder gds]] \
+        [regexp {an XM1 Via1 cut carries 0\.404\d mA, over its 0\.4000 mA rating} $output]
+} -result {1 1 1 0 1}
+
+test layout-cut-under {an M1 current 1 % under the Via1 cut rating builds} -body {
+    set folder [file join $base cut_under]
+    file mkdir $folder
+    params_copy $folder {m1_id 0.02625}
+    puts "  generating the core with M1 at 26.25 mA"
+    lassign [generate $folder [file join $folder gds] -rd cell=bocamp_cascode] code output
+    list $code [file exists [file join $folder gds bocamp_cascode.gds]] [regexp {XM1 straps in 8 bands} $output]
+} -result {0 1 1}
+
+test layout-strap-over {an M1 current 1 % past the core's VSS strap rating stops the driver} -body {
+    set folder [file join $base strap_over]
+    file mkdir $folder
+    params_copy $folder {m1_w 803.2 m1_ng 160 m1_id 0.06465}
+    puts "  generating the driver with M1 in 160 fingers at 64.65 mA, the strap 1 % over"
+    lassign [generate $folder [file join $folder gds] -rd cell=bocamp_driver] code output
+    concat [refused $code $output [file join $folder gds]] \
+        [regexp {the core's VSS strap carries 64\.65 mA, over its 64\.00 mA rating} $output]
+} -result {1 1 1 0 1}
+
+test layout-strap-under {an M1 current 1 % under the core's VSS strap rating builds} -body {
+    set folder [file join $base strap_under]
+    file mkdir $folder
+    params_copy $folder {m1_w 803.2 m1_ng 160 m1_id 0.06335}
+    puts "  generating the driver with M1 in 160 fingers at 63.35 mA"
+    lassign [generate $folder [file join $folder gds] -rd cell=bocamp_driver] code output
+    list $code [file exists [file join $folder gds bocamp_driver.gds]]
+} -result {0 1}
+
+test layout-topology-garbled {a garbled topology line stops the generator with its number} -body {
+    set results {}
+    set cases {
+        "mos XMN1 sg13_hv_nmos mn1 PB IREF VSS VSS" "mos XMN1 sg13_hv_nmos mn1 PB IREF VSS"
+        {needs 4 nets, got 3}
+        "mos XMN1 sg13_hv_nmos mn1 PB IREF VSS VSS" "mosfet XMN1 sg13_hv_nmos mn1 PB IREF VSS VSS"
+        {unknown line kind 'mosfet'}
+        "mos XMN1 sg13_hv_nmos mn1 PB IREF VSS VSS" "mos XMN0 sg13_hv_nmos mn1 PB IREF VSS VSS"
+        {instance XMN0 is given twice}
+        "cell bocamp_cascode" "rppd XRQ rppd rq A B VSS\ncell bocamp_cascode"
+        {'rppd' comes before any cell line}
+    }
+    foreach {old new message} $cases {
+        set folder [file join $base topology_garbled_[llength $results]]
+        file mkdir $folder
+        params_copy $folder {}
+        set topology [topology_copy $folder [list $old $new]]
+        puts "  generating with the topology line '[lindex [split $new \n] 0]'"
+        lassign [generate $folder [file join $folder gds] -rd topology=$topology] code output
+        lappend results [concat [refused $code $output [file join $folder gds]] \
+            [regexp {topology \S+ line \d+: } $output] [expr {[string first $message $output] >= 0}]]
+    }
+    set results
+} -result {{1 1 1 0 1 1} {1 1 1 0 1 1} {1 1 1 0 1 1} {1 1 1 0 1 1}}
+
+test layout-topology-missing {a missing topology file stops the generator with its path} -body {
+    set folder [file join $base topology_missing]
+    file mkdir $folder
+    params_copy $folder {}
+    lassign [generate $folder [file join $folder gds] -rd topology=[file join $folder none.txt]] code output
+    concat [refused $code $output [file join $folder gds]] [regexp {topology file .*none.txt is missing} $output]
+} -result {1 1 1 0 1}
+
+test layout-topology-body {a pmos body off VDD in the topology stops the generator} -body {
+    set folder [file join $base topology_body]
+    file mkdir $folder
+    params_copy $folder {}
+    set topology [topology_copy $folder {"mos XMP1 sg13_hv_pmos mp1 VTOP PB VDD VDD" "mos XMP1 sg13_hv_pmos mp1 VTOP PB VDD VTOP"}]
+    puts "  generating with XMP1's body on VTOP"
+    lassign [generate $folder [file join $folder gds] -rd topology=$topology] code output
+    concat [refused $code $output [file join $folder gds]] [regexp {puts XMP1's body on VTOP} $output]
+} -result {1 1 1 0 1}
+
+test layout-topology-unplaced {a topology device the layout cannot place stops the generator} -body {
+    set results {}
+    foreach {old new message} {
+        "rppd XRB rppd rb VRB VSS VSS" "rppd XRB rppd rb VRB VSS VSS\nrppd XRX rppd rb VRB VSS VSS"
+        {the layout cannot place XRX (rppd rppd)}
+        "rppd XRF rppd rf RFOUT NF VSS" "mim XRF cap_cmim rf RFOUT NF"
+        {the topology gives XRF as mim cap_cmim, but the layout draws rppd rppd}
+        "fingers XM2 sg13_hv_nmos m2 RFOUT G2 X VSS" "fingers XM2 sg13_hv_nmos m2 RFOUT G2 X VSS\nmos XM3 sg13_hv_nmos m2 RFOUT G2 X VSS"
+        {bocamp_cascode: the layout cannot place XM3 (mos sg13_hv_nmos)}
+    } {
+        set folder [file join $base topology_unplaced_[llength $results]]
+        file mkdir $folder
+        params_copy $folder {}
+        set topology [topology_copy $folder [list $old $new]]
+        puts "  generating with an added or changed line '[lindex [split $new \n] end]'"
+        lassign [generate $folder [file join $folder gds] -rd topology=$topology] code output
+        lappend results [concat [refused $code $output [file join $folder gds]] [expr {[string first $message $output] >= 0}]]
+    }
+    set results
+} -result {{1 1 1 0 1} {1 1 1 0 1} {1 1 1 0 1}}
+
+test layout-topology-no-clamp {the clamp follows the topology} -body {
+    set folder [file join $base no_clamp]
+    file mkdir $folder
+    params_copy $folder {} {mc_w mc_l mc_ng}
+    set topology [topology_copy $folder {
+        "mos XMC1 sg13_lv_nmos mc VREP VREP NC VSS\n" ""
+        "mos XMC2 sg13_lv_nmos mc NC NC VSS VSS\n" ""
+    }]
+    puts "  generating the driver without XMC1 and XMC2"
+    lassign [generate $folder [file join $folder gds] -rd topology=$topology -rd cell=bocamp_driver] code output
+    list $code [regexp {10 transistors and XRB placed} $output] [file exists [file join $folder gds bocamp_driver.gds]]
+} -result {0 1 1}
 
 cleanupTests

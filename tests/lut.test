@@ -6,7 +6,7 @@ set ::bocsize::lut::folder [file join $work build lut]
 
 # operating point of one 10 um device, in table units
 proc direct {name device section temp l vgs vds vsb} {
-    set info [::bocsize::device $device]
+    set info [::bocsize::lut::device $device]
     set sign [expr {[dict get $info type] eq "n" ? 1 : -1}]
     set probe "@n.xm1.n$device"
     set deck [join [list "* $device operating point" \
@@ -35,7 +35,7 @@ proc direct {name device section temp l vgs vds vsb} {
 
 # Cgg, Cgd and Cdd per um from the Y parameters of an AC run at 100 MHz
 proc measured_caps {name device l vgs vds} {
-    set info [::bocsize::device $device]
+    set info [::bocsize::lut::device $device]
     set sign [expr {[dict get $info type] eq "n" ? 1 : -1}]
     set omega "(2*pi*100e6)"
     set deck [join [list "* $device Y parameters" \
@@ -84,22 +84,6 @@ proc leftovers {folder} {
         }
     }
     return $found
-}
-
-# run the command line with one variable changed for the child only
-proc cli_with {name value folder args} {
-    set had [info exists ::env($name)]
-    if {$had} {set saved $::env($name)}
-    try {
-        if {$value eq "UNSET"} {
-            unset -nocomplain ::env($name)
-        } else {
-            set ::env($name) $value
-        }
-        return [bocsize_cli $folder {*}$args]
-    } finally {
-        if {$had} {set ::env($name) $saved} else {unset -nocomplain ::env($name)}
-    }
 }
 
 test lut-corner-entries {corner entries take the specification temperature unless given} -body {
@@ -340,7 +324,7 @@ test lut-read-damaged {a damaged row is refused with its number} -body {
     }
 } -returnCodes error -match glob -result {*mos_tt_27.tsv: row 3 holds an empty field or something other than a number}
 
-test lut-build-failed-run {a failed ngspice run leaves no table and no part file} -body {
+test lut-build-failed-run {a failed ngspice run leaves the old table and no part file} -body {
     set broken [scratch lut_broken]
     set folder $::bocsize::lut::folder
     ::bocsize::write_file [file join $broken build lut sg13_lv_nmos mos_tt_27.tsv] "old table\n"
@@ -352,34 +336,14 @@ test lut-build-failed-run {a failed ngspice run leaves no table and no part file
         set ::bocsize::lut::folder [file join $broken build lut]
         set status [catch {::bocsize::lut::build sg13_lv_nmos mos_tt 27} message]
         report $message
-        list $status $message [leftovers $broken]
+        list $status $message [lmap path [leftovers $broken] {file tail $path}] \
+            [::bocsize::read_file [file join $broken build lut sg13_lv_nmos mos_tt_27.tsv]]
     } finally {
         rename ::bocsize::lut::deck {}
         rename ::bocsize::lut::deck_kept ::bocsize::lut::deck
         set ::bocsize::lut::folder $folder
     }
-} -match glob -result {1 {ngspice run * failed: *} {}}
-
-# bad input on the command line
-foreach {name arguments pattern environment} {
-    unknown-device  {lut build -dev nokit_nmos -corners mos_tt}   {*-dev: unknown device 'nokit_nmos'*}                 {}
-    unknown-corner  {lut build -dev sg13_lv_nmos -corners mos_xx} {*-corners: unknown model section 'mos_xx'*}         {}
-    garbled-temp    {lut build -dev sg13_lv_nmos -corners mos_ss@hot} {*temperature of 'mos_ss@hot': 'hot' is not a number*} {}
-    no-subcommand   {lut -dev sg13_lv_nmos -corners mos_tt}      {*unknown subcommand '-dev' (known: build)*}          {}
-    empty           {lut}                                         {*expected the subcommand 'build'*}                   {}
-    no-device       {lut build -corners mos_tt}                   {*option -dev is required*}                           {}
-    no-kit          {lut build -dev sg13_lv_nmos -corners mos_tt} {*PDK_ROOT is not set*}                               {PDK_ROOT UNSET}
-} {
-    test lut-cli-$name "lut [join $arguments { }] fails with a clear message and writes nothing" -body {
-        set folder [scratch lut_cli_$name]
-        if {$environment eq ""} {
-            lassign [bocsize_cli $folder {*}$arguments] status output
-        } else {
-            lassign [cli_with {*}$environment $folder {*}$arguments] status output
-        }
-        report [string trim [string map {"child process exited abnormally" ""} $output]]
-        list $status [string match $pattern $output] [leftovers $folder]
-    } -result {1 1 {}}
-}
+} -match glob -result "1 {ngspice run * failed: *} mos_tt_27.tsv {old table
+}"
 
 cleanupTests

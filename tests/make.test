@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 proc fingerprint {} {
     set result {}
-    foreach pattern {cells/* build/cells/* build/gds/*.gds build/lut/*.stamp build/lut/*/*.tsv} {
+    foreach pattern {cells/* build/cells/* build/gds/*.gds build/lut/*/*.tsv} {
         foreach path [lsort [glob -nocomplain -directory $::root $pattern]] {
             dict set result $path [list [file mtime $path] [file size $path]]
         }
@@ -25,5 +25,20 @@ test make-twice {a second make changes no file} -body {
     }
     list [llength [dict keys $before]] $changed
 } -match glob -result {[1-9]* {}}
+
+# make follows the tables themselves
+test make-table-missing {a missing table is rebuilt, and only its own device's} -body {
+    cd $::root
+    set table build/lut/sg13_hv_pmos/mos_ff_-40.tsv
+    file rename $table $table.kept
+    try {
+        catch {exec make -n tables 2>@1} output
+    } finally {
+        file rename $table.kept $table
+    }
+    puts "  make -n tables without $table:\n    [join [split [string trim $output] \n] "\n    "]"
+    catch {exec make -n tables 2>@1} again
+    list [regexp -all -line {lut build -dev (\S+)} $output -> device] $device [string match "*Nothing to be done*" $again]
+} -result {1 sg13_hv_pmos 1}
 
 cleanupTests

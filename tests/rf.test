@@ -91,7 +91,7 @@ foreach {name rows} [list rising [list [series_row 1.9e9 50] [series_row 2.0e9 1
                           falling [list [series_row 1.9e9 150] [series_row 2.0e9 50]]] {
     test rf-least-gain-$name "the least gain is found with the weaker row $name" -body {
         set result [dict create band $rows wide $rows]
-        set figures [::bocsize::driver::figures $result $through 1e12 1.0 1.0 1.0]
+        set figures [::bocsize::match::figures $result $through 1e12 1.0 1.0 1.0]
         format %.2f [dict get $figures gain_min]
     } -result -7.96
 }
@@ -99,7 +99,7 @@ foreach {name rows} [list rising [list [series_row 1.9e9 50] [series_row 2.0e9 1
 test rf-unreadable-rows {a garbled admittance file is refused} -body {
     set path [file join [scratch rf] wide.txt]
     ::bocsize::write_file $path "1e9 0.1 0 0.1 0 0.1 0 0.1\n"
-    ::bocsize::driver::read_y $path
+    ::bocsize::decks::read_y $path
 } -returnCodes error -match glob -result {unparsed line in *}
 
 cleanupTests

@@ -1,6 +1,14 @@
 # Device tables
 
 namespace eval ::bocsize::lut {
+    # devices with their corner library
+    variable devices {
+        sg13_lv_nmos {library cornerMOSlv.lib type n}
+        sg13_lv_pmos {library cornerMOSlv.lib type p}
+        sg13_hv_nmos {library cornerMOShv.lib type n}
+        sg13_hv_pmos {library cornerMOShv.lib type p}
+    }
+
     # model sections of the corner libraries
     variable sections {mos_tt mos_ss mos_ff mos_sf mos_fs}
 
@@ -35,6 +43,20 @@ namespace eval ::bocsize::lut {
     variable loaded {}
     variable values
     variable simulator {}
+
+    # options of lut build
+    variable spec {
+        dev     {kind word required 1 placeholder DEVICE about "device to tabulate" values {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}}
+        corners {kind words about "model sections, each SECTION or SECTION@TEMP"}
+    }
+}
+
+proc ::bocsize::lut::device {name} {
+    variable devices
+    if {![dict exists $devices $name]} {
+        ::bocsize::fail "unknown device '$name' (known: [join [dict keys $devices] {, }])"
+    }
+    return [dict get $devices $name]
 }
 
 proc ::bocsize::lut::folder {} {
@@ -67,7 +89,7 @@ proc ::bocsize::lut::axis {range} {
 }
 
 proc ::bocsize::lut::sign {device} {
-    return [expr {[dict get [::bocsize::device $device] type] eq "n" ? 1 : -1}]
+    return [expr {[dict get [device $device] type] eq "n" ? 1 : -1}]
 }
 
 # spell a temperature for file names: 27, -40, 12p5
@@ -87,7 +109,7 @@ proc ::bocsize::lut::check_device {device {what device}} {
     if {![dict exists $lengths $device]} {
         ::bocsize::fail "$what: unknown device '$device' (known: [join [dict keys $lengths] {, }])"
     }
-    ::bocsize::device $device
+    device $device
     return $device
 }
 
@@ -108,16 +130,41 @@ proc ::bocsize::lut::corner {entry {what corner}} {
     lassign $parts section temp
     check_section $section $what
     if {[llength $parts] == 2} {
-        return [list $section [::bocsize::number $temp "$what: temperature of '$entry'"]]
+        set temp [::bocsize::number $temp "$what: temperature of '$entry'"]
+        ::bocsize::check_temperature $temp "$what: '$entry'"
+        return [list $section $temp]
     }
 
     # take the temperature of the specification corner that uses the section
-    dict for {name setting} $::bocsize::corners {
+    dict for {name setting} [::bocsize::corners] {
         if {[dict get $setting mos] eq $section} {
             return [list $section [expr {double([dict get $setting temp])}]]
         }
     }
     ::bocsize::fail "$what: no specification corner uses '$section'; give a temperature, as in $section@27"
+}
+
+# sections and temperatures of the specification corners
+proc ::bocsize::lut::default_corners {} {
+    set result {}
+    dict for {name setting} [::bocsize::corners] {
+        lappend result [dict get $setting mos]@[dict get $setting temp]
+    }
+    return $result
+}
+
+# checked jobs of a -corners list, each table once
+proc ::bocsize::lut::jobs {entries {what -corners}} {
+    set jobs {}
+    set seen {}
+    foreach entry $entries {
+        set job [corner $entry $what]
+        set key [lindex $job 0]_[spell [lindex $job 1]]
+        if {$key in $seen} {::bocsize::fail "$what: '$entry' names the table $key a second time"}
+        lappend seen $key
+        lappend jobs $job
+    }
+    return $jobs
 }
 
 proc ::bocsize::lut::ngspice_version {} {
@@ -140,7 +187,7 @@ proc ::bocsize::lut::deck {device section temp} {
     variable lengths
     variable width
     variable probes
-    set library [dict get [::bocsize::device $device] library]
+    set library [dict get [device $device] library]
     lassign [grid $device vgs] vgs_first vgs_last vgs_step
     lassign [grid $device vds] vds_first vds_last vds_step
     set temp [format %g $temp]
@@ -193,7 +240,7 @@ proc ::bocsize::lut::cdd_deck {device section temp} {
     variable lengths
     variable width
     variable frequency
-    set library [dict get [::bocsize::device $device] library]
+    set library [dict get [device $device] library]
     set sign [sign $device]
     set temp [format %g $temp]
     set lines [list "* $device $section drain capacitance at $temp C" \
@@ -336,6 +383,8 @@ proc ::bocsize::lut::read_sweep {path device index length vsb capacitance} {
 }
 
 # run one corner and write its table
+# The old table stays until the new one is complete, and each run has a folder
+# of its own, so a stopped build leaves the old table in place.
 proc ::bocsize::lut::build {device section temp} {
     variable lengths
     variable width
@@ -344,16 +393,12 @@ proc ::bocsize::lut::build {device section temp} {
     set started [clock milliseconds]
     set temp [format %g $temp]
     set table [path $device $section $temp]
-    set run [file join [folder] $device run_${section}_[spell $temp]]
-
-    # drop the old table first, so that a failed run leaves none
-    file delete -force $table
     set kit_version [::bocsize::kit_version]
     set version [ngspice_version]
+    set run [::bocsize::run_folder [file join [folder] $device] run_${section}_[spell $temp]]
 
     # run the sweep and the drain capacitance decks
     ::bocsize::say "lut: $device $section at $temp C: [llength [dict get $lengths $device]] lengths, running ngspice in $run"
-    file delete -force $run
     ::bocsize::ngspice $run lut [deck $device $section $temp]
     ::bocsize::say [format "lut: %s %s at %s C: sweep done after %.1f s, drain capacitance next" \
         $device $section $temp [expr {([clock milliseconds] - $started) / 1000.0}]]
@@ -393,29 +438,51 @@ proc ::bocsize::lut::build {device section temp} {
             incr step
         }
     }
+
+    # replace the table in one rename, then drop the run
     ::bocsize::write_file $table "[join $header \n]\n[join $body \n]\n"
+    file delete -force $run
     ::bocsize::say [format "lut: %s %s at %s C: %d rows in %s, built in %.1f s" \
         $device $section $temp [llength $body] $table [expr {([clock milliseconds] - $started) / 1000.0}]]
     return $table
 }
 
-proc ::bocsize::command_lut {{sub ""} args} {
-    if {$sub ne "build"} {
-        if {$sub eq ""} {
-            ::bocsize::fail "expected the subcommand 'build', as in: lut build -dev DEVICE -corners {mos_tt mos_ss mos_ff}"
-        }
-        ::bocsize::fail "unknown subcommand '$sub' (known: build)"
-    }
-    set options [::bocsize::options "lut build" \
-        {dev {word REQUIRED} corners {words {mos_tt mos_ss mos_ff}}} $args]
+proc ::bocsize::command_lut {args} {
+    set spec $::bocsize::lut::spec
+    set usage "bocsize lut build -dev DEVICE ?-corners LIST?\n       bocsize lut paths -dev DEVICE ?-corners LIST?"
+    set range $::bocsize::temperature_range
+    set notes "'build' runs ngspice and writes one table per corner to build/lut/DEVICE of
+the current folder, and replaces a table only once its new version is complete.
+'paths' prints the paths of those tables and runs nothing.
 
-    # check every argument and the kit before the first run
-    set device [::bocsize::lut::check_device [dict get $options dev] "lut build -dev"]
-    set jobs {}
-    foreach entry [dict get $options corners] {
-        lappend jobs [::bocsize::lut::corner $entry "lut build -corners"]
+Sections are [join $::bocsize::lut::sections {, }]. A bare section is taken
+at the temperature of the specification corner that uses it. TEMP is in C,
+from [lindex $range 0] to [lindex $range 1] C, as in mos_ss@-40."
+    set spec [dict replace $spec corners [dict replace [dict get $spec corners] default [::bocsize::lut::default_corners]]]
+    set sub [lindex $args 0]
+    if {$sub in $::bocsize::help_words} {
+        return -code error -errorcode {BOCSIZE HELP} [::bocsize::help lut $spec $usage $notes]
     }
+    if {$sub ni {build paths}} {
+        if {$sub eq ""} {
+            ::bocsize::fail "expected the subcommand 'build' or 'paths', as in: lut build -dev sg13_lv_nmos"
+        }
+        ::bocsize::fail "unknown subcommand '$sub' (known: build, paths)"
+    }
+    set options [::bocsize::options lut $spec [lrange $args 1 end] $usage $notes]
+
+    # check the inputs before the first run
+    set device [::bocsize::lut::check_device [dict get $options dev] -dev]
+    set jobs [::bocsize::lut::jobs [dict get $options corners]]
+    if {$sub eq "paths"} {
+        foreach job $jobs {
+            puts [::bocsize::lut::relative [::bocsize::lut::path $device {*}$job]]
+        }
+        return
+    }
+    ::bocsize::check_folder [file join [::bocsize::lut::folder] $device] "table folder"
     ::bocsize::kit_root
+    ::bocsize::simulator_ready
     ::bocsize::lut::ngspice_version
 
     set started [clock milliseconds]
@@ -424,6 +491,16 @@ proc ::bocsize::command_lut {{sub ""} args} {
     }
     ::bocsize::say [format "lut: %s: corners built: %d, in %.1f s" $device [llength $jobs] \
         [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+# a path below the working folder, as make names it
+proc ::bocsize::lut::relative {path} {
+    set here [file split [pwd]]
+    set parts [file split $path]
+    if {[lrange $parts 0 [llength $here]-1] eq $here} {
+        return [file join {*}[lrange $parts [llength $here] end]]
+    }
+    return $path
 }
 
 # table reader

@@ -2,6 +2,7 @@
 set m1_w 200.0
 set m1_l 0.13
 set m1_ng 40
+set m1_id 0.0187
 set m2_w 800.0
 set m2_l 0.6
 set m2_ng 160

@@ -1,4 +1,4 @@
-# Complex numbers and two-port networks
+# Two-port arithmetic
 
 namespace eval ::bocsize::rf {
     variable pi 3.14159265358979
@@ -118,4 +118,44 @@ proc ::bocsize::rf::mu {s} {
     set denominator [expr {[mag [sub $s22 [mul $delta [conjugate $s11]]]] + [mag [mul $s12 $s21]]}]
     if {$denominator == 0.0} {return 1e9}
     expr {(1.0 - [mag $s11]**2) / $denominator}
+}
+
+# series RC feedback branch added to a Y matrix
+proc ::bocsize::rf::with_feedback {y f resistance capacitance} {
+    set z [add [c $resistance] [capacitor_z $f $capacitance]]
+    set yf [inv $z]
+    set minus [scale $yf -1.0]
+    lassign $y y11 y12 y21 y22
+    list [add $y11 $yf] [add $y12 $minus] \
+         [add $y21 $minus] [add $y22 $yf]
+}
+
+# Y matrix at f from rows of {frequency Y}, linear between rows
+proc ::bocsize::rf::interpolate_y {rows f} {
+    set previous ""
+    foreach row $rows {
+        lassign $row frequency y
+        if {$frequency >= $f} {
+            if {$previous eq "" || $frequency == $f} {return $y}
+            lassign $previous f0 y0
+            set t [expr {($f - $f0) / ($frequency - $f0)}]
+            set result {}
+            foreach a $y0 b $y {
+                lappend result [add [scale $a [expr {1 - $t}]] [scale $b $t]]
+            }
+            return $result
+        }
+        set previous $row
+    }
+    ::bocsize::fail "frequency $f Hz is outside the admittance rows"
+}
+
+# impedance into port 2 of an ABCD loaded at port 1, and into port 1 loaded at port 2
+proc ::bocsize::rf::into_port1 {abcd load} {
+    lassign $abcd a b c d
+    div [add [scale $a $load] $b] [add [scale $c $load] $d]
+}
+proc ::bocsize::rf::into_port2 {abcd source} {
+    lassign $abcd a b c d
+    div [add [scale $d $source] $b] [add [scale $c $source] $a]
 }

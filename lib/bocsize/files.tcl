@@ -1,0 +1,145 @@
+# Files, kit and simulator runs
+
+# kit folders, checked before any run
+proc ::bocsize::kit_root {} {
+    variable kit
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set; it must name the folder that holds $kit"
+    }
+    set root [file join $::env(PDK_ROOT) $kit]
+    if {![file isdirectory $root]} {
+        fail "kit $kit not found under PDK_ROOT ($::env(PDK_ROOT))"
+    }
+    return $root
+}
+
+proc ::bocsize::spiceinit {} {
+    set path [file join [kit_root] libs.tech ngspice .spiceinit]
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "the kit has no readable $path, which loads its OSDI models into ngspice"
+    }
+    return $path
+}
+
+# the kit has no version file, so its changelog's first release heading names it
+proc ::bocsize::kit_version {} {
+    set changelog [file join [kit_root] CHANGELOG.md]
+    if {![file readable $changelog]} {fail "the kit's CHANGELOG.md is missing, so its version cannot be named"}
+    foreach line [split [read_file $changelog] \n] {
+        if {[regexp {^##\s+\[([^\]]+)\](.*)$} $line -> name rest]} {
+            return [string trim "$name$rest"]
+        }
+    }
+    fail "no release heading in the kit's CHANGELOG.md"
+}
+
+# simulator and its kit set-up
+proc ::bocsize::simulator_ready {} {
+    if {[auto_execok ngspice] eq ""} {fail "ngspice is not on PATH"}
+    if {[auto_execok setpriv] eq ""} {fail "setpriv (util-linux) is not on PATH; it stops ngspice when bocsize is stopped"}
+    spiceinit
+}
+
+# folder that a command will write into
+proc ::bocsize::check_folder {path what {files {}}} {
+    if {[string trim $path] eq ""} {fail "$what: the folder name is empty"}
+    set path [file normalize $path]
+    set probe $path
+    while {![file exists $probe]} {
+        set parent [file dirname $probe]
+        if {$parent eq $probe} break
+        set probe $parent
+    }
+    if {![file isdirectory $probe]} {
+        fail "$what: '$probe' is a file, not a folder"
+    }
+    # try a file, since access() clears root for any folder
+    set trial [file join $probe .bocsize-trial-[pid]]
+    if {![file writable $probe] || [catch {close [open $trial w]}]} {
+        fail "$what: folder '$probe' cannot be written"
+    }
+    file delete $trial
+    foreach name $files {
+        set target [file join $path $name]
+        if {[file isdirectory $target]} {
+            fail "$what: '$target' is a folder, so the file of that name cannot be written"
+        }
+        if {[file exists $target] && ![file writable $target]} {
+            fail "$what: '$target' cannot be overwritten"
+        }
+    }
+    return $path
+}
+
+# write through a temporary name so that no half-written file is left
+proc ::bocsize::write_file {path content} {
+    if {[file isdirectory $path]} {fail "'$path' is a folder, so the file of that name cannot be written"}
+    file mkdir [file dirname $path]
+    set temporary $path.part[pid]
+    try {
+        set channel [open $temporary w]
+        puts -nonewline $channel $content
+        close $channel
+        file rename -force $temporary $path
+    } on error {message options} {
+        catch {close $channel}
+        file delete -force $temporary
+        fail "cannot write '$path': $message"
+    }
+    return $path
+}
+
+proc ::bocsize::read_file {path} {
+    if {![file isfile $path] || ![file readable $path]} {fail "'$path' is missing or cannot be read"}
+    set channel [open $path]
+    set content [read $channel]
+    close $channel
+    return $content
+}
+
+# a run folder of this process alone: BASE/NAME-PID
+proc ::bocsize::run_folder {base name} {
+    set folder [file join $base $name-[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# run one ngspice deck in its own folder, one thread
+# setpriv asks the kernel to kill ngspice when bocsize dies, so that a stopped
+# build leaves no simulator running on.
+proc ::bocsize::ngspice {folder name deck} {
+    variable kit
+    simulator_ready
+    file mkdir $folder
+    set init [read_file [spiceinit]]
+    write_file [file join $folder .spiceinit] "$init\nset num_threads=1\n"
+    write_file [file join $folder $name.sp] $deck
+    set saved {}
+    foreach key {PDK OMP_NUM_THREADS} {
+        if {[info exists ::env($key)]} {dict set saved $key $::env($key)}
+    }
+    set ::env(PDK) $kit
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    try {
+        cd $folder
+        set status [catch {exec setpriv --pdeathsig KILL ngspice -b $name.sp -o $name.log 2>@1} output]
+    } finally {
+        cd $here
+        unset -nocomplain ::env(PDK) ::env(OMP_NUM_THREADS)
+        dict for {key value} $saved {set ::env($key) $value}
+    }
+    set log ""
+    set logpath [file join $folder $name.log]
+    if {[file exists $logpath]} {set log [read_file $logpath]}
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [string match "*could not find*" $line]} {
+            fail "ngspice run $folder/$name.sp failed: [string trim $line]"
+        }
+    }
+    if {$status} {
+        fail "ngspice run $folder/$name.sp failed: [lindex [split $output \n] 0]"
+    }
+    return $log
+}

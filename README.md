@@ -8,15 +8,16 @@ The project needs these tools:
 
 - tclsh 8.6
 - ngspice 45
+- `setpriv` (util-linux), through which `bocsize` starts ngspice
 - KLayout 0.30, with the IHP SG13G2 kit (`ihp-sg13g2`) under `PDK_ROOT`
 - Magic and Netgen
 - `signoff`, the sign-off command installed on the machine (`signoff help`)
 
-From the top of the repository, build the tables, cells and layouts with
+From the top of the repository, you build the tables, cells and layouts with
 
     make
 
-and run the tests followed by `signoff run signoff/driver.toml` with
+and you run the tests followed by `signoff run signoff/driver.toml` with
 
     make check
 
@@ -24,9 +25,10 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every it
 
 ## Commands
 
-Users drive the tool like this:
+You drive the tool like this:
 
-    bocsize lut build -dev sg13_lv_nmos -corners {mos_tt mos_ss mos_ff}
+    bocsize lut build -dev sg13_lv_nmos
+    bocsize lut paths -dev sg13_lv_nmos
     bocsize tmodel -L1 0.45n -L2 2.65n -k 0.6 -Q 10 -C1 6p -C2 2p -f {1.8e9 1.95e9 2.3e9}
     bocsize interstage -zg {2.767 -11.126} -L1 1.8n -C1 25p
     bocsize opamp -topology two_stage -load gatebias -pm 60
@@ -34,13 +36,14 @@ Users drive the tool like this:
 
 | command | purpose | state |
 |---|---|---|
-| `lut build` | gm/ID tables of one device at the given corners | available |
+| `lut build` | gm/ID tables of one device, by default at the specification corners | available |
+| `lut paths` | paths of those tables, without running anything | available |
 | `driver` | cascode core, replica bias and match of the driver cell | available |
 | `tmodel` | transformer T-model of the reference paper | not built yet |
 | `interstage` | driver-to-main interstage match and its bias impedance | not built yet |
 | `opamp` | bias op-amp (Miller two-stage or folded cascode) | not built yet |
 
-A command that is not built yet stops with an error and a non-zero exit. The tool is started by `bin/bocsize`, and `doc/user_guide.rst` describes its use.
+`bocsize` without arguments lists the commands, and `bocsize COMMAND -h` prints the options of a command with their units, ranges and defaults. A command that is not built yet stops with an error and exit code 1. The tool is started by `bin/bocsize`, and `doc/user_guide.rst` describes its use.
 
 The bias op-amp is not built yet. Until it is, the bench fixture holds VBO with a buffer that follows the replica voltage VREP. That stand-in is in the bench fixture only, never in the cell.
 
@@ -49,11 +52,12 @@ The bias op-amp is not built yet. Until it is, the bench fixture holds VBO with 
 | folder | contents |
 |---|---|
 | `bin/`, `lib/bocsize/` | the `bocsize` tool |
-| `cells/` | generated netlists, symbols and params files |
+| `cells/` | generated netlists, symbols, params files, match and predicted figures |
 | `layout/` | KLayout layout generators |
 | `benches/` | ngspice testbenches and their shared fixture |
-| `checks/` | the project's own layout and device-voltage checks (not written yet) |
 | `signoff/` | sign-off configuration, locked limits and pending list |
 | `doc/` | user guide and design review |
 | `tests/` | test runner, own test cases, fixtures and fault patches |
 | `build/` | tables, GDS and run folders, never committed |
+
+The project's own guard-ring and device-voltage checks are not written yet, and they are listed in `signoff/pending`.
