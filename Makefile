@@ -14,7 +14,7 @@ VIEWS = bocamp_cascode.params.tcl bocamp_cascode.spice bocamp_cascode.sym \
 
 all: tables cells layout
 
-# gm/ID tables at the specification corners, named by the tool itself
+# tables at the specification corners
 define device_tables
 $(1)_TABLES := $$(shell $(BOCSIZE) lut paths -dev $(1))
 ifeq ($$($(1)_TABLES),)

@@ -3,7 +3,7 @@ bocamp_driver dc bench
 VDD vdd 0 {vdd}
 IREF vdd iref 100u
 xdut rfin rfout vbo vrep iref vdd 0 bocamp_driver
-* M1 current probe in the feed
+* M1 current probe
 VFEED vdd vfeed 0
 xfix p1 p2 rfin rfout vbo vrep vfeed 0 bocamp_fixture
 RP1 p1 0 50

@@ -29,10 +29,10 @@ OUT_BUS = 4.0
 BUS_SPACE = 1.0
 BAND = 4.0
 
-# most strap bands across an XM1 finger
+# most XM1 strap bands
 MOST_BANDS = 8
 
-# M2's source and drain straps lie over the channel, so keep them apart by more than the usual 0.3 um
+# M2 strap gap over the channel
 M2_STRAP_GAP = 1.0
 
 
@@ -72,6 +72,8 @@ def column_load(rows, finger_current):
         fingers = len(row.polys)
         low, high = row.active.y1, row.active.y2
         for index, groups in enumerate(row.cuts):
+            if not groups:
+                fail("%s: XM1 column %d has no Via1 cut to carry its current" % (CELL, index))
             per_um = finger_current * ((index > 0) + (index < fingers)) / (high - low)
             groups = sorted(groups)
 
@@ -141,9 +143,7 @@ def build(layout, values, table):
     spine_x = snap(xrg.size[0] + 0.6)
 
     # band the XM1 straps
-    # Each band count is tried on a scratch row, and the fewest that keeps every column and cut
-    # within its rating is drawn.
-    # When none is, the count with the least overload is drawn and the check below names it.
+    # Trial rows pick the fewest bands within every rating, else the least overloaded for the check.
     finger_current = canvas.current / fingers1
     bands1, least = 2, None
     for bands in range(2, MOST_BANDS + 1):

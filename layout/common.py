@@ -61,7 +61,7 @@ CUTS = {
 WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20,
          "TopMetal1": 1.64, "TopMetal2": 2.0}
 
-# ratings in A/um and A a cut, from the kit's technology LEF (DC current density, average)
+# DC ratings from the technology LEF
 METAL1_DENSITY = 1.0e-3
 METAL_DENSITY = 2.0e-3
 VIA1_CUT = 0.4e-3

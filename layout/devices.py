@@ -59,7 +59,6 @@ class MosRow:
             self.stripes.append(stripe)
 
         # strap sources and drains
-        # More bands shorten the Metal1 run from each contact to its cut.
         height = snap_down((zone - (bands - 1) * gap) / bands)
         left = self.stripes[0].x1
         right = self.stripes[-1].x2
@@ -107,7 +106,6 @@ class MosRow:
 
 
 # measure a row
-# Each finger takes a contact, two contact-to-gate spaces and the gate.
 def row_length(fingers, length):
     return fingers * (0.38 + length) + 0.30
 
@@ -147,7 +145,7 @@ class MosBlock:
         canvas.stack("Metal1", "Metal3", column)
         self.drops = [(nets["g"], column)]
 
-        # widen short rows for two trunks
+        # widen short rows
         straps = span([row.source for row in self.rows] + [row.drain for row in self.rows])
         least = 2 * 0.5 + self.TRUNK_SPACE
         if straps.width < least:

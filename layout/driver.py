@@ -8,7 +8,7 @@ from devices import MosBlock, Resistor, mim
 
 CELL = "bocamp_driver"
 
-# groups by model and their bodies
+# groups and bodies
 GROUPS = {"sg13_hv_pmos": "pmos", "sg13_hv_nmos": "thick", "sg13_lv_nmos": "thin"}
 BODIES = {"pmos": "VDD", "thick": "VSS", "thin": "VSS"}
 
@@ -23,7 +23,7 @@ PLACED = {
     "XCF": ("mim", "cap_cmim"),
 }
 
-# channel buses from the bottom up
+# channel buses, bottom up
 # VCG runs lowest, so its drop to the core crosses no other drop. VDD is drawn twice as wide
 # because MP1 sits further from the pin than MP0, and any drop between their sources scales the
 # replica current.
@@ -218,7 +218,7 @@ def build(layout, core_values, values, table):
     canvas.rect("TopMetal2", Box(link - 2.0, min(head_pad.y1, band.y1), link, max(head_pad.y2, band.y2)))
     say("  bocamp_driver: feedback XRF and %d XCF units placed" % len(feed_units))
 
-    # stack the sense track and buses
+    # stack the buses
     bottom_top = max(box.y2 for box in parts + [head_pad])
     y = bottom_top + GAP
     sense = Box(0.0, y, 0.0, y + SENSE_WIDTH)
@@ -290,14 +290,14 @@ def build(layout, core_values, values, table):
     strip_right = xrb.bbox.x2
     say("  bocamp_driver: %d transistors and XRB placed" % len(blocks))
 
-    # place XCT right of the row
+    # place XCT
     rise_x = snap(strip_right + 1.0)
     ct_rows = cap_rows(canvas, values, placed["XCT"].prefix, rise_x + 4.0, buses["VCG"].y1)
     ct_units = [unit for row in ct_rows for unit in row]
     ct_area = span([unit["plate"] for unit in ct_units])
     parts.append(ct_area)
 
-    # place the sense wire and return
+    # place the sense wire
     # Only the VCG and VSS drops reach below the VSS bus, so the return steps past those.
     sense_x = snap(core_box.x2 + 1.0)
     return_x = snap(sense_x + SENSE_WIDTH + 1.0)
@@ -318,7 +318,7 @@ def build(layout, core_values, values, table):
     canvas.via("Metal3", drop.overlap(buses[core_nets["VCG"]]))
     canvas.via("Metal2", drop.overlap(vcg))
 
-    # tie XM1R's source to the core
+    # sense XM1R's source
     # The sense wire carries XM1R's current alone and lands where M1's sources return, so the bias
     # block's return drop stays out of VREP. It leaves on Metal2, because the 0.5 um source trunk
     # would add several millivolts.
@@ -370,7 +370,7 @@ def build(layout, core_values, values, table):
     inner = frame.grown(MARGIN)
     outer = guard_ring(canvas, inner)
 
-    # tie bottom plates to the ring
+    # tie bottom plates
     for row in ccg_rows + cbo_rows + ct_rows:
         plates = span([unit["plate"] for unit in row])
         sides = []
@@ -404,7 +404,7 @@ def build(layout, core_values, values, table):
     canvas.via("Metal2", Box(ground.x1, outer.y1, ground.x2, core_box.y1))
     canvas.via("Metal1", Box(ground.x1, outer.y1, ground.x2, inner.y1))
 
-    # return the bias VSS to the pin
+    # return the bias VSS
     # The ring also carries part of the core's current, so the bias current gets a path of its own.
     back = canvas.rect("Metal3", Box(return_x, outer.y1, return_x + SENSE_WIDTH, vss.y2))
     foot = canvas.rect("Metal4", Box(ground.x1, outer.y1, back.x2, snap(core_box.y1 - 0.3)))

@@ -1,7 +1,7 @@
 # Command line
 source [file join [file dirname [info script]] common.tcl]
 
-# every file below a folder, with its size and time
+# list files recursively
 proc snapshot {folder} {
     set result {}
     foreach path [glob -nocomplain -directory $folder * .*] {
@@ -30,8 +30,7 @@ proc changes {before after} {
     return $changed
 }
 
-# run bocsize in a folder of its own with an environment change, and sum up
-# the exit code, whether the output matches, any stack trace and any file change
+# run one refused case
 proc case {name setup arguments expected pattern {environment {}}} {
     set folder [scratch cli_$name]
     set here [pwd]
@@ -59,12 +58,12 @@ proc case {name setup arguments expected pattern {environment {}}} {
 
 set good {-cs sg13_lv_nmos -cg sg13_hv_nmos -vdd 3.3 -idd 25m}
 
-# a fake kit without the ngspice set-up file
+# fake kit without .spiceinit
 set fake [scratch cli_fake_kit]
 file mkdir [file join $fake ihp-sg13g2 libs.tech ngspice]
 file copy [file join $::env(PDK_ROOT) ihp-sg13g2 CHANGELOG.md] [file join $fake ihp-sg13g2 CHANGELOG.md]
 
-# an unwritable folder, even for root: an immutable folder, else /sys
+# unwritable even for root
 proc unwritable {folder} {
     file mkdir $folder
     if {[catch {exec chattr +i $folder 2>@1}]} {return /sys}
@@ -74,7 +73,7 @@ proc writable_again {folder} {
     catch {exec chattr -i $folder 2>@1}
 }
 
-# cases: name, setup, arguments, exit code, message pattern, environment
+# refused inputs
 foreach {name setup arguments code pattern environment} [list \
     out-is-file {close [open views w]} \
         [concat driver $good -out views] 1 {*-out: '*views' is a file, not a folder*} {} \
@@ -106,6 +105,8 @@ foreach {name setup arguments code pattern environment} [list \
         {lut build -dev sg13_lv_nmos -corners mos_tt@-300} 1 {*-corners: 'mos_tt@-300': -300 C is outside*} {} \
     just-too-hot {} \
         {lut build -dev sg13_lv_nmos -corners mos_tt@125.1} 1 {*-corners: 'mos_tt@125.1': 125.1 C is outside*} {} \
+    just-too-cold {} \
+        {lut build -dev sg13_lv_nmos -corners mos_ff@-40.1} 1 {*-corners: 'mos_ff@-40.1': -40.1 C is outside*} {} \
     garbled-temp {} \
         {lut build -dev sg13_lv_nmos -corners mos_ss@hot} 1 {*-corners: temperature of 'mos_ss@hot': 'hot' is not a number*} {} \
     repeated-corner {} \
@@ -144,6 +145,8 @@ foreach {name setup arguments code pattern environment} [list \
         {driver -cs sg13_lv_nmos -cg sg13_hv_nmos -vdd 3.61 -idd 25m} 1 {*-vdd: 3.61 V is outside 2.5 V to 3.6 V*} {} \
     vdd-low {} \
         {driver -cs sg13_lv_nmos -cg sg13_hv_nmos -vdd 2.49 -idd 25m} 1 {*-vdd: 2.49 V is outside 2.5 V to 3.6 V*} {} \
+    idd-low {} \
+        {driver -cs sg13_lv_nmos -cg sg13_hv_nmos -vdd 3.3 -idd 0.99m} 1 {*-idd: 990 uA is outside 1 mA to 100 mA*} {} \
     idd-high {} \
         {driver -cs sg13_lv_nmos -cg sg13_hv_nmos -vdd 3.3 -idd 101m} 1 {*-idd: 101 mA is outside 1 mA to 100 mA*} {} \
     unknown-option {} \
@@ -243,7 +246,7 @@ test cli-stopped-build {a killed lut build leaves the old table and no ngspice r
     set pid [exec [info nameofexecutable] [file join $::root bin bocsize] lut build -dev sg13_lv_nmos -corners mos_ss > build.out 2>@1 &]
     cd $here
 
-    # wait for the simulator, at most 600 polls
+    # wait for ngspice
     set running {}
     for {set poll 0} {$poll < 600 && $running eq ""} {incr poll} {
         after 100

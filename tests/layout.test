@@ -34,7 +34,7 @@ proc params_copy {folder changes {drop {}}} {
     }
 }
 
-# copy the committed topology, with some text replaced
+# edit a topology copy
 proc topology_copy {folder changes} {
     set channel [open [file join $::root lib bocsize topology.txt]]
     set text [read $channel]
@@ -51,7 +51,7 @@ proc topology_copy {folder changes} {
     return $path
 }
 
-# tell whether a run stopped on one error line, its last, and wrote no GDS
+# sum up a refusal
 proc refused {code output out} {
     set lines [split [string trimright $output \n] \n]
     if {[lindex $lines end] eq "child process exited abnormally"} {set lines [lrange $lines 0 end-1]}
@@ -148,6 +148,45 @@ test layout-column-closed-form {the committed core's worst column matches its cl
     puts [format "  %d bands, column %.4f mA, closed form %.4f mA" $bands $column $expected]
     list $code $bands [expr {abs($column - $expected) / $expected < 0.01}]
 } -result {0 5 1}
+
+# run the column check on rows given as plain records
+proc column_check {name rows} {
+    set script [file join $::base column_$name.py]
+    set text {import sys
+sys.path.insert(0, "@LAYOUT@")
+from types import SimpleNamespace
+from common import Box, LayoutError
+import cascode
+
+def row(cuts):
+    return SimpleNamespace(polys=[0, 0], active=Box(0, 0, 1, 5), stripes=[Box(0, 0, 0.26, 5)] * 3, cuts=cuts)
+
+try:
+    print("load", " ".join("%.6f" % (value * 1e3) for value in cascode.column_load([@ROWS@], 0.1e-3)))
+except LayoutError as error:
+    print("error", error)
+}
+    set channel [open $script w]
+    puts $channel [string map [list @LAYOUT@ [file join $::root layout] @ROWS@ $rows] $text]
+    close $channel
+    catch {exec klayout -zz -r $script 2>@1} output
+    return [lindex [split [string trim $output] \n] end]
+}
+
+# Two fingers of 0.1 mA on 5 um give an inner column 0.04 mA/um. One cut group at 2 to 3 um
+# leaves runs of 2 um (0.08 mA) and 0.2 mA on its 2 cuts; groups at 0 to 1 and 4 to 5 um
+# leave a run of 1.5 um.
+set long {row([[(2, 3, 2)], [(2, 3, 2)], [(2, 3, 2)]])}
+set short {row([[(0, 1, 2), (4, 5, 2)], [(0, 1, 2), (4, 5, 2)], [(0, 1, 2), (4, 5, 2)]])}
+foreach {name rows} [list forward "$long, $short" backward "$short, $long"] {
+    test layout-column-worst-$name "the worst column is taken over rows in either order ($name)" -body {
+        column_check $name $rows
+    } -result {load 0.080000 0.260000 0.100000}
+}
+
+test layout-column-no-cut {a column without a cut group is refused} -body {
+    column_check no_cut {row([[(2, 3, 2)], [], [(2, 3, 2)]])}
+} -result {error bocamp_cascode: XM1 column 1 has no Via1 cut to carry its current}
 
 test layout-few-bands {a small M1 current needs only two strap bands} -body {
     set folder [file join $base few_bands]

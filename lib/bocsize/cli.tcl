@@ -12,7 +12,7 @@ namespace eval ::bocsize {
     variable help_words {-h -help --help}
 }
 
-# errors the user can act on
+# user errors
 proc ::bocsize::fail {message} {
     return -code error -errorcode {BOCSIZE USER} $message
 }
@@ -22,7 +22,7 @@ proc ::bocsize::say {message} {
     flush stdout
 }
 
-# read a SPICE-style number: 25m, 0.45n, 3.3, 10k, 1meg
+# read a SPICE number
 proc ::bocsize::number {text {what value}} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
     set text [string trim $text]
@@ -38,7 +38,7 @@ proc ::bocsize::number {text {what value}} {
     return $value
 }
 
-# a value with an SI prefix: 0.025 A reads 25 mA
+# format with SI prefix
 proc ::bocsize::engineering {value unit} {
     if {$unit in {"" C deg}} {return [string trim "[format %g $value] $unit"]}
     foreach {prefix factor} {T 1e12 G 1e9 M 1e6 k 1e3 "" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} {
@@ -49,7 +49,7 @@ proc ::bocsize::engineering {value unit} {
     return "[format %g $value] $unit"
 }
 
-# join a brace list that the shell split
+# rejoin split brace lists
 proc ::bocsize::rejoin {words} {
     set result {}
     set open ""
@@ -72,7 +72,7 @@ proc ::bocsize::rejoin {words} {
     return $result
 }
 
-# parse -option value pairs against a spec
+# parse option pairs
 # Each option's rule holds its kind (word, number, words, folder), a default or
 # required, and for a number its unit, min and max.
 proc ::bocsize::options {command spec arguments {usage ""} {notes ""}} {
@@ -84,13 +84,13 @@ proc ::bocsize::options {command spec arguments {usage ""} {notes ""}} {
         }
     }
 
-    # defaults
+    # take the defaults
     set result {}
     dict for {name rule} $spec {
         if {[dict exists $rule default]} {dict set result $name [dict get $rule default]}
     }
 
-    # pairs
+    # read the pairs
     set seen {}
     set known "-[join [dict keys $spec] {, -}]"
     for {set index 0} {$index < [llength $arguments]} {incr index 2} {

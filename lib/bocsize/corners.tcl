@@ -1,7 +1,7 @@
 # Specification corners
 
 namespace eval ::bocsize {
-    # locked limits file, read by signoff too
+    # locked limits file
     variable limits [file join [file dirname [file dirname $library]] signoff driver.limits.toml]
     variable corner_cache {}
 
@@ -9,7 +9,7 @@ namespace eval ::bocsize {
     variable temperature_range {-40 125}
 }
 
-# [[corner]] tables of a limits file
+# read the corner tables
 proc ::bocsize::read_corners {path} {
     set text [read_file $path]
     set corners {}

@@ -1,11 +1,11 @@
 # Simulation decks
 
 namespace eval ::bocsize::decks {
-    # band for gain, decade for conductance and K
+    # gain band and decade
     variable sweeps {band {lin 21 1.8e9 2.3e9} wide {dec 20 1e8 1e10}}
 }
 
-# model sections, temperature and supply of a specification corner
+# corner header
 proc ::bocsize::decks::corner_header {corner} {
     set spec [::bocsize::corner $corner]
     dict with spec {}
@@ -38,7 +38,7 @@ proc ::bocsize::decks::admittance {folder title corner netlist fixture probes} {
     append deck ".endc\n.end\n"
     ::bocsize::ngspice $folder admittance $deck
 
-    # read the probes and the rows
+    # read the results
     set printed [read_printed [file join $folder op.txt] [dict keys $probes]]
     set result [dict create dc $printed]
     dict for {file sweep} $sweeps {
@@ -47,7 +47,7 @@ proc ::bocsize::decks::admittance {folder title corner netlist fixture probes} {
     return $result
 }
 
-# "p_name = value" lines of an ngspice print
+# read printed probes
 proc ::bocsize::decks::read_printed {path names} {
     set values {}
     foreach line [split [::bocsize::read_file $path] \n] {
@@ -64,7 +64,7 @@ proc ::bocsize::decks::read_printed {path names} {
     return $values
 }
 
-# wrdata rows: frequency then eight columns
+# read Y rows
 proc ::bocsize::decks::read_y {path} {
     set rows {}
     foreach line [split [::bocsize::read_file $path] \n] {

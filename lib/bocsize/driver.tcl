@@ -1,8 +1,6 @@
 # Driver sizing
 
 namespace eval ::bocsize::driver {
-    variable generator "bocsize driver"
-
     # budget parts in A, and the replica ratio N
     variable iref 100e-6
     variable opamp_current 1.8e-3
@@ -42,10 +40,10 @@ namespace eval ::bocsize::driver {
     # contact columns alone couple about 0.63 fF per finger after extraction, so 0.75 fF is allowed.
     variable coupling_per_finger 0.75e-15
 
-    # widest M2 finger, the tables' own
+    # widest M2 finger
     variable m2_finger_max $::bocsize::lut::width
 
-    # options
+    # command options
     variable spec {
         cs  {kind word required 1 placeholder DEVICE about "common-source device" values sg13_lv_nmos}
         cg  {kind word required 1 placeholder DEVICE about "common-gate device" values sg13_hv_nmos}
@@ -82,7 +80,7 @@ proc ::bocsize::driver::run {args} {
         return [::bocsize::writer::views_from_params $folder]
     }
 
-    # check the inputs before any run
+    # check inputs first
     set options [::bocsize::options driver $spec $args $usage $notes]
     set cs [dict get $options cs]
     set cg [dict get $options cg]
@@ -106,7 +104,7 @@ proc ::bocsize::driver::run {args} {
         set resistor [fit_resistors [file join $work rppd]]
         set sizes [size_passives $sizes $budget $resistor]
 
-        # gate damping, shunt feedback and match
+        # damp, feed back, match
         set design [choose_damping $work $sizes $budget $resistor]
         set corners [dict get $design corners]
         dict for {name value} [dict get $design sizes] {dict set sizes $name $value}
@@ -117,14 +115,12 @@ proc ::bocsize::driver::run {args} {
             dict set predicted $corner [predict_dc $cs $cg $corner $sizes $budget $resistor [dict get $design match]]
         }
         check_headroom $predicted
-        set highest 0.0
-        dict for {corner values} $predicted {set highest [expr {max($highest, [dict get $values im1])}]}
-        dict set sizes m1_id [format %.4g $highest]
+        dict set sizes m1_id [format %.4g [highest_current $predicted]]
     } trap {BOCSIZE USER} {message} {
         ::bocsize::fail "$message (decks and logs of this run in $work)"
     }
 
-    # write the views and keep the run
+    # write views, keep run
     set table [report $budget $predicted $corners $design $idd]
     ::bocsize::writer::write_views $out $sizes [dict get $design match] $table
     set last [file join $base last]
@@ -170,7 +166,6 @@ proc ::bocsize::driver::size_devices {cs cg vdd budget} {
     variable m2r_fingers
     variable vx_target
     variable feed_drop
-    variable follower_current
     variable iref
     variable m2_finger_max
 
@@ -267,15 +262,16 @@ proc ::bocsize::driver::size_passives {sizes budget fit} {
 
 # netlists of the sized cell, without the feedback branch for the Y run
 proc ::bocsize::driver::netlists {sizes {feedback 1}} {
-    set text [::bocsize::writer::cascode_spice "bocsize driver" $sizes]
-    set driver [::bocsize::writer::driver_spice "bocsize driver" $sizes]
+    set generator $::bocsize::writer::generator
+    set text [::bocsize::writer::cell_spice $generator bocamp_cascode $sizes]
+    set driver [::bocsize::writer::cell_spice $generator bocamp_driver $sizes]
     if {!$feedback} {
         set driver [join [lsearch -all -inline -not -regexp [split $driver \n] {^X(RF|CF)}] \n]
     }
     return "$text\n$driver"
 }
 
-# add the wiring allowance to the core
+# add wiring allowance
 proc ::bocsize::driver::with_wiring {text fingers} {
     variable coupling_per_finger
     set coupling [format %.4g [expr {$coupling_per_finger * $fingers}]]
@@ -285,7 +281,7 @@ proc ::bocsize::driver::with_wiring {text fingers} {
     string map [list ".ends bocamp_cascode" "CWIRE RFOUT X $coupling\n.ends bocamp_cascode"] $text
 }
 
-# rppd fit over the widths that the sizing draws
+# fit the drawn rppd widths
 proc ::bocsize::driver::fit_resistors {folder} {
     variable generator_width
     variable feedback_width
@@ -293,7 +289,7 @@ proc ::bocsize::driver::fit_resistors {folder} {
     ::bocsize::passives::rppd_fit $folder [list $generator_width $feedback_width $gate_width]
 }
 
-# operating point and two-port Y of the cell without its feedback
+# admittance run without feedback
 # VBO follows VREP through an ideal buffer until the bias op-amp is built, and
 # the port blocks and chokes are ideal, so that the figures are the cell's own.
 proc ::bocsize::driver::admittance_run {folder corner sizes budget} {
@@ -349,6 +345,14 @@ proc ::bocsize::driver::choose_damping {work sizes budget fit} {
     ::bocsize::fail "no gate resistor up to [format %.1f $resistance] ohm lets a shunt feedback keep the stage unconditionally stable at every corner"
 }
 
+# largest M1 current over corners
+proc ::bocsize::driver::highest_current {predicted} {
+    if {[dict size $predicted] == 0} {::bocsize::fail "no corner predictions to take M1's current from"}
+    set highest 0.0
+    dict for {corner values} $predicted {set highest [expr {max($highest, [dict get $values im1])}]}
+    return $highest
+}
+
 # worst figures over corners
 proc ::bocsize::driver::worst {each} {
     if {[llength $each] == 0} {::bocsize::fail "no corner figures to take the worst of"}
@@ -362,7 +366,7 @@ proc ::bocsize::driver::worst {each} {
     return $result
 }
 
-# reason a design misses the margins
+# name a missed margin
 proc ::bocsize::driver::shortfall {worst} {
     variable margin_gin
     variable margin_k
@@ -418,9 +422,9 @@ proc ::bocsize::driver::load_line {budget} {
     expr {2.0 * $drain_power / ($current * $current)}
 }
 
-# print the predictions and the budget, and return the predicted file
+# print predictions and budget
 proc ::bocsize::driver::report {budget predicted corners design idd} {
-    variable generator
+    set generator $::bocsize::writer::generator
     set lines [list "# Generated by $generator: predicted figures, tables for DC and admittance runs for RF" \
         "corner im1_ma gm_ms vx vcg total_ma gain_min_db gin_min_ms k_min delta_max mu_min"]
     ::bocsize::say "\ndriver: predictions (tables for DC, admittance runs and lumped match for RF)"

@@ -1,6 +1,6 @@
 # Files, kit and simulator runs
 
-# kit folders, checked before any run
+# find the kit
 proc ::bocsize::kit_root {} {
     variable kit
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
@@ -21,7 +21,7 @@ proc ::bocsize::spiceinit {} {
     return $path
 }
 
-# the kit has no version file, so its changelog's first release heading names it
+# kit version from its changelog
 proc ::bocsize::kit_version {} {
     set changelog [file join [kit_root] CHANGELOG.md]
     if {![file readable $changelog]} {fail "the kit's CHANGELOG.md is missing, so its version cannot be named"}
@@ -40,7 +40,7 @@ proc ::bocsize::simulator_ready {} {
     spiceinit
 }
 
-# folder that a command will write into
+# check an output folder
 proc ::bocsize::check_folder {path what {files {}}} {
     if {[string trim $path] eq ""} {fail "$what: the folder name is empty"}
     set path [file normalize $path]
@@ -71,7 +71,7 @@ proc ::bocsize::check_folder {path what {files {}}} {
     return $path
 }
 
-# write through a temporary name so that no half-written file is left
+# write by rename
 proc ::bocsize::write_file {path content} {
     if {[file isdirectory $path]} {fail "'$path' is a folder, so the file of that name cannot be written"}
     file mkdir [file dirname $path]
@@ -97,7 +97,7 @@ proc ::bocsize::read_file {path} {
     return $content
 }
 
-# a run folder of this process alone: BASE/NAME-PID
+# make a run folder
 proc ::bocsize::run_folder {base name} {
     set folder [file join $base $name-[pid]]
     file delete -force $folder
@@ -105,7 +105,7 @@ proc ::bocsize::run_folder {base name} {
     return $folder
 }
 
-# run one ngspice deck in its own folder, one thread
+# run one ngspice deck
 # setpriv asks the kernel to kill ngspice when bocsize dies, so that a stopped
 # build leaves no simulator running on.
 proc ::bocsize::ngspice {folder name deck} {

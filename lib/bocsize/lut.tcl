@@ -46,7 +46,7 @@ namespace eval ::bocsize::lut {
 
     # options of lut build
     variable spec {
-        dev     {kind word required 1 placeholder DEVICE about "device to tabulate" values {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}}
+        dev     {kind word required 1 placeholder DEVICE about "device to tabulate"}
         corners {kind words about "model sections, each SECTION or SECTION@TEMP"}
     }
 }
@@ -144,7 +144,7 @@ proc ::bocsize::lut::corner {entry {what corner}} {
     ::bocsize::fail "$what: no specification corner uses '$section'; give a temperature, as in $section@27"
 }
 
-# sections and temperatures of the specification corners
+# default corner entries
 proc ::bocsize::lut::default_corners {} {
     set result {}
     dict for {name setting} [::bocsize::corners] {
@@ -153,7 +153,7 @@ proc ::bocsize::lut::default_corners {} {
     return $result
 }
 
-# checked jobs of a -corners list, each table once
+# check the corner jobs
 proc ::bocsize::lut::jobs {entries {what -corners}} {
     set jobs {}
     set seen {}
@@ -439,7 +439,7 @@ proc ::bocsize::lut::build {device section temp} {
         }
     }
 
-    # replace the table in one rename, then drop the run
+    # replace table, drop run
     ::bocsize::write_file $table "[join $header \n]\n[join $body \n]\n"
     file delete -force $run
     ::bocsize::say [format "lut: %s %s at %s C: %d rows in %s, built in %.1f s" \
@@ -458,7 +458,8 @@ the current folder, and replaces a table only once its new version is complete.
 Sections are [join $::bocsize::lut::sections {, }]. A bare section is taken
 at the temperature of the specification corner that uses it. TEMP is in C,
 from [lindex $range 0] to [lindex $range 1] C, as in mos_ss@-40."
-    set spec [dict replace $spec corners [dict replace [dict get $spec corners] default [::bocsize::lut::default_corners]]]
+    dict set spec corners default [::bocsize::lut::default_corners]
+    dict set spec dev values [dict keys $::bocsize::lut::lengths]
     set sub [lindex $args 0]
     if {$sub in $::bocsize::help_words} {
         return -code error -errorcode {BOCSIZE HELP} [::bocsize::help lut $spec $usage $notes]
@@ -471,7 +472,7 @@ from [lindex $range 0] to [lindex $range 1] C, as in mos_ss@-40."
     }
     set options [::bocsize::options lut $spec [lrange $args 1 end] $usage $notes]
 
-    # check the inputs before the first run
+    # check inputs first
     set device [::bocsize::lut::check_device [dict get $options dev] -dev]
     set jobs [::bocsize::lut::jobs [dict get $options corners]]
     if {$sub eq "paths"} {
@@ -493,7 +494,7 @@ from [lindex $range 0] to [lindex $range 1] C, as in mos_ss@-40."
         [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
-# a path below the working folder, as make names it
+# path as make names it
 proc ::bocsize::lut::relative {path} {
     set here [file split [pwd]]
     set parts [file split $path]

@@ -8,7 +8,7 @@ namespace eval ::bocsize::match {
     variable shunt_block 100e-12
 }
 
-# match networks as ABCD at one frequency, with corner factors on the MIMs
+# match networks as ABCD
 proc ::bocsize::match::input_abcd {match f capfactor} {
     variable shunt_block
     set parts {}
@@ -32,7 +32,7 @@ proc ::bocsize::match::output_abcd {match f capfactor} {
         [::bocsize::rf::series [::bocsize::rf::capacitor_z $f [expr {[dict get $match out_block] * $capfactor}]]]
 }
 
-# synthesise output and input L networks at band centre
+# synthesise both L networks
 proc ::bocsize::match::synthesise {y rload} {
     variable input_block
     set f $::bocsize::rf::center
@@ -41,7 +41,7 @@ proc ::bocsize::match::synthesise {y rload} {
     set ys [::bocsize::rf::c 0.02]
     set match {}
     for {set pass 0} {$pass < 6} {incr pass} {
-        # output: shunt feed inductor and series block into 50 ohm
+        # size the output network
         set yout [::bocsize::rf::sub $y22 [::bocsize::rf::div [::bocsize::rf::mul $y12 $y21] [::bocsize::rf::add $y11 $ys]]]
         set bout [lindex $yout 1]
         set feedloss 0.0
@@ -59,7 +59,7 @@ proc ::bocsize::match::synthesise {y rload} {
         dict set match out_feed_l [expr {1.0 / ($w * $need)}]
         dict set match out_block [expr {1.0 / ($w * $x)}]
 
-        # input: series block, optional series L, shunt C or L
+        # size the input network
         set load [::bocsize::rf::inv [::bocsize::rf::into_port1 [output_abcd $match $f 1.0] 50.0]]
         set yin [::bocsize::rf::sub $y11 [::bocsize::rf::div [::bocsize::rf::mul $y12 $y21] [::bocsize::rf::add $y22 $load]]]
         lassign $yin gin bin
@@ -89,7 +89,7 @@ proc ::bocsize::match::synthesise {y rload} {
     return $match
 }
 
-# figures of one corner from its Y rows and the networks
+# figures of one corner
 proc ::bocsize::match::figures {result match resistance capacitance capfactor resfactor} {
     set gain_min 1e9
     set gain_center 0.0

@@ -1,17 +1,17 @@
 # Passive devices
 
 namespace eval ::bocsize::passives {
-    # MIM sheet figures at the typical corner
+    # typical MIM sheet figures
     variable mim_area 1.5e-15
     variable mim_perimeter 40e-18
 
-    # spread of the resistor and MIM corner sections against typical
+    # corner spreads against typical
     variable cap_factor {cap_typ 1.0 cap_wcs 1.1 cap_bcs 0.9}
     variable res_factor {res_typ 1.0 res_wcs 1.1 res_bcs 0.9}
 }
 
-# resistance of rppd strips against length at res_typ
-# The other resistor corners are taken as res_factor of this fit.
+# fit rppd against length
+# The fit is taken at res_typ, and the other corners scale it by res_factor.
 proc ::bocsize::passives::rppd_fit {folder widths} {
     set rppd_widths [lsort -unique -integer [lmap width $widths {expr {int(round($width))}}]]
     set deck "* rppd calibration\n.lib cornerRES.lib res_typ\n"
@@ -63,7 +63,7 @@ proc ::bocsize::passives::rppd_value {fit width length} {
     expr {$offset + $slope * $length}
 }
 
-# MIM side for a capacitance, square units
+# square MIM side
 proc ::bocsize::passives::mim_text {capacitance} {
     set side [format %.2f [mim_side $capacitance]]
     return "w=${side}u l=${side}u"
@@ -84,7 +84,7 @@ proc ::bocsize::passives::mim_value {side} {
     expr {$mim_area * $side * $side + 4.0 * $mim_perimeter * $side}
 }
 
-# MIM and resistor factors of a specification corner
+# corner factors
 proc ::bocsize::passives::corner_factors {corner} {
     variable cap_factor
     variable res_factor

@@ -1,6 +1,6 @@
 # Driver DC prediction
 
-# a device's tables at every specification corner
+# tables at every corner
 proc ::bocsize::driver::tables {device} {
     set result {}
     dict for {corner setting} [::bocsize::corners] {
@@ -9,7 +9,7 @@ proc ::bocsize::driver::tables {device} {
     return $result
 }
 
-# DC prediction from the tables: mirrors, generator, cascode node
+# predict DC from tables
 proc ::bocsize::driver::predict_dc {cs cg corner sizes budget fit match} {
     set spec [::bocsize::corner $corner]
     set vdd [dict get $spec vdd]
@@ -19,7 +19,7 @@ proc ::bocsize::driver::predict_dc {cs cg corner sizes budget fit match} {
     lassign [::bocsize::passives::corner_factors $corner] capfactor resfactor
     set iref [dict get $budget iref]
 
-    # reference diode and the PMOS diode it feeds
+    # solve the reference mirror
     set vref [::bocsize::lut::vgs_for_density $hv 1.0 [expr {$iref / [dict get $sizes mn0_w]}] 1.0 0.0]
     set vref [::bocsize::lut::vgs_for_density $hv 1.0 [expr {$iref / [dict get $sizes mn0_w]}] $vref 0.0]
     set ipb $iref
@@ -31,7 +31,7 @@ proc ::bocsize::driver::predict_dc {cs cg corner sizes budget fit match} {
     set pdensity [expr {$ipb / [dict get $sizes mp0_w]}]
     set wf2 [expr {[dict get $sizes m2_w] / [dict get $sizes m2_ng]}]
 
-    # generator branch: M2B diode on the rppd
+    # solve the generator branch
     set resistance [expr {[::bocsize::passives::rppd_value $fit [dict get $sizes rb_w] [dict get $sizes rb_l]] * $resfactor}]
     set igen [expr {$pdensity * [dict get $sizes mp2_w]}]
     for {set pass 0} {$pass < 6} {incr pass} {
@@ -43,7 +43,7 @@ proc ::bocsize::driver::predict_dc {cs cg corner sizes budget fit match} {
         set igen [expr {$pdensity * [dict get $sizes mp2_w] * [pmos_clm $hp $vsg $vsd 1.0]}]
     }
 
-    # replica branch current, then M1 from the replica ratio
+    # scale M1 from the replica
     set ireplica [expr {$pdensity * [dict get $sizes mp1_w]}]
     set im1 [expr {$ireplica * [dict get $sizes m1_w] / [dict get $sizes m1r_w]}]
     set rfeed [::bocsize::rf::inductor_resistance [dict get $match out_feed_l]]
@@ -54,7 +54,7 @@ proc ::bocsize::driver::predict_dc {cs cg corner sizes budget fit match} {
         set vx [expr {$vcg - $vgs2}]
     }
 
-    # replica node: M2R source follows the same density
+    # solve the replica node
     set vxr [expr {$vcg - [::bocsize::lut::vgs_for_density $hv [dict get $sizes m2r_l] [expr {$ireplica / [dict get $sizes m2r_w]}] 0.6 $vx]}]
     set vrep [::bocsize::lut::vgs_for_density $lv [dict get $sizes m1r_l] [expr {$ireplica / [dict get $sizes m1r_w]}] $vxr 0.0]
     set density_main [::bocsize::lut::at $lv [dict get $sizes m1_l] $vrep $vx 0.0 id]
@@ -62,7 +62,7 @@ proc ::bocsize::driver::predict_dc {cs cg corner sizes budget fit match} {
     set im1 [expr {$ireplica * [dict get $sizes m1_w] / [dict get $sizes m1r_w] * $density_main / $density_replica}]
     set gm [expr {[::bocsize::lut::at $lv [dict get $sizes m1_l] $vrep $vx 0.0 gm] * [dict get $sizes m1_w]}]
 
-    # class-A peak: twice the current at the same VCG
+    # check the class-A peak
     set vx_peak $vx
     for {set pass 0} {$pass < 8} {incr pass} {
         set vgs_peak [::bocsize::lut::vgs_for_density $hv [dict get $sizes m2_l] [expr {2 * $im1 / [dict get $sizes m2_w]}] 1.0 $vx_peak]
@@ -77,7 +77,7 @@ proc ::bocsize::driver::predict_dc {cs cg corner sizes budget fit match} {
         igen $igen total $total vx_peak $vx_peak overdrive_peak [expr {$vgs1_peak - $vth1}]
 }
 
-# PMOS mirror output against its diode, from the table
+# PMOS mirror ratio
 # An output leg above the table's last Vsd is read at that Vsd.
 proc ::bocsize::driver::pmos_clm {table vsg vsd length} {
     set top [lindex [dict get [::bocsize::lut::entry $table] grid vds] 1]

@@ -90,7 +90,7 @@ proc ::bocsize::rf::rollett {s} {
 
 proc ::bocsize::rf::db {a} {expr {20.0 * log10([mag $a])}}
 
-# stability figures on {S11 S12 S21 S22}
+# stability figures
 proc ::bocsize::rf::conjugate {a} {list [lindex $a 0] [expr {-[lindex $a 1]}]}
 
 proc ::bocsize::rf::check_s {s} {
@@ -120,7 +120,7 @@ proc ::bocsize::rf::mu {s} {
     expr {(1.0 - [mag $s11]**2) / $denominator}
 }
 
-# series RC feedback branch added to a Y matrix
+# add RC feedback
 proc ::bocsize::rf::with_feedback {y f resistance capacitance} {
     set z [add [c $resistance] [capacitor_z $f $capacitance]]
     set yf [inv $z]
@@ -130,7 +130,7 @@ proc ::bocsize::rf::with_feedback {y f resistance capacitance} {
          [add $y21 $minus] [add $y22 $yf]
 }
 
-# Y matrix at f from rows of {frequency Y}, linear between rows
+# interpolate Y rows
 proc ::bocsize::rf::interpolate_y {rows f} {
     set previous ""
     foreach row $rows {
@@ -150,7 +150,7 @@ proc ::bocsize::rf::interpolate_y {rows f} {
     ::bocsize::fail "frequency $f Hz is outside the admittance rows"
 }
 
-# impedance into port 2 of an ABCD loaded at port 1, and into port 1 loaded at port 2
+# loaded port impedances
 proc ::bocsize::rf::into_port1 {abcd load} {
     lassign $abcd a b c d
     div [add [scale $a $load] $b] [add [scale $c $load] $d]

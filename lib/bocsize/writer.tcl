@@ -1,7 +1,7 @@
 # View writers
 
 namespace eval ::bocsize::writer {
-    # gate-to-gate pitch of the kit's hv rows (z2 of its MOS models)
+    # hv diffusion pitch (model z2)
     variable diffusion_pitch 0.38
 
     variable topology_path [file join $::bocsize::library topology.txt]
@@ -93,7 +93,7 @@ proc ::bocsize::writer::fingers {name pins model values prefix} {
     return [join $lines \n]
 }
 
-# cell topology: ports and devices of each cell, in netlist order
+# read the topology
 proc ::bocsize::writer::topology {} {
     variable topology_path
     variable topology_cache
@@ -108,7 +108,6 @@ proc ::bocsize::writer::topology {} {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         set where "$topology_path line $number"
-        if {[catch {llength $line} count]} {::bocsize::fail "$where: cannot read '$line'"}
         set words [regexp -all -inline {\S+} $line]
         set keyword [lindex $words 0]
         if {$keyword eq "cell" && [llength $words] == 2} {
@@ -123,6 +122,9 @@ proc ::bocsize::writer::topology {} {
             if {[llength $words] != 4 || [lindex $words 2] ni {in out inout} || [lindex $words 3] ni {left right}} {
                 ::bocsize::fail "$where: a port line reads 'port NAME in|out|inout left|right'"
             }
+            if {[lindex $words 1] in [lmap port [dict get $cells $cell ports] {lindex $port 0}]} {
+                ::bocsize::fail "$where: port [lindex $words 1] is given twice"
+            }
             dict with cells $cell {lappend ports [lrange $words 1 end]}
             continue
         }
@@ -134,6 +136,7 @@ proc ::bocsize::writer::topology {} {
         set pins [lrange $words 4 end]
         if {$kind eq "cell"} {
             if {![dict exists $cells $model]} {::bocsize::fail "$where: subcell $model is not defined above"}
+            if {$prefix ne "-"} {::bocsize::fail "$where: subcell $name takes '-' for its prefix, got '$prefix'"}
             set wanted [llength [dict get $cells $model ports]]
         } elseif {[dict exists $nets $kind]} {
             set wanted [dict get $nets $kind]
@@ -156,7 +159,7 @@ proc ::bocsize::writer::cell_entry {cell} {
     dict get $cells $cell
 }
 
-# params names of a cell's devices
+# params names
 proc ::bocsize::writer::param_names {cell} {
     set names {}
     foreach item [dict get [cell_entry $cell] items] {
@@ -170,7 +173,7 @@ proc ::bocsize::writer::param_names {cell} {
     lsort -unique $names
 }
 
-# params prefixes of a cell's devices
+# params prefixes
 proc ::bocsize::writer::prefixes {cell} {
     set result {}
     foreach item [dict get [cell_entry $cell] items] {
@@ -198,14 +201,6 @@ proc ::bocsize::writer::cell_spice {generator cell values} {
     }
     lappend lines ".ends $cell"
     return "[join $lines \n]\n"
-}
-
-proc ::bocsize::writer::cascode_spice {generator values} {
-    cell_spice $generator bocamp_cascode $values
-}
-
-proc ::bocsize::writer::driver_spice {generator values} {
-    cell_spice $generator bocamp_driver $values
 }
 
 # xschem symbol: a box with the pins on its sides, in port order because @pinlist follows it
@@ -277,7 +272,7 @@ proc ::bocsize::writer::match_spice {match} {
     return "[join $lines \n]\n"
 }
 
-# files that a sizing run writes
+# view file names
 proc ::bocsize::writer::view_files {} {
     variable cells
     set files {}
@@ -308,7 +303,7 @@ proc ::bocsize::writer::write_views {folder sizes match predicted} {
     ::bocsize::say "driver: wrote [join [dict keys $texts] {, }] in $folder"
 }
 
-# netlists and symbols again from committed params, for planted size changes
+# views from params
 proc ::bocsize::writer::views_from_params {folder} {
     variable generator
     variable cells
