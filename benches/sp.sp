@@ -22,7 +22,7 @@ sp lin 101 1.8e9 2.3e9
 let s21db = db(S_2_1)
 meas sp gain_min_db MIN s21db from=1.8e9 to=2.3e9
 
-* stability figures
+* stability over the sweep
 sp dec 50 1e8 1e10
 * stability figures
 let delta = S_1_1 * S_2_2 - S_1_2 * S_2_1
