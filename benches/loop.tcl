@@ -71,7 +71,10 @@ proc ::loop::main {arguments} {
     if {[llength $arguments] > 1} {
         error "one folder at most is taken, not [llength $arguments] arguments"
     }
-    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+    set named [expr {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""}]
+    if {$named && [llength $arguments] == 1} {
+        error "SIGNOFF_DIR ($::env(SIGNOFF_DIR)) and the folder argument ([lindex $arguments 0]) are both given; give one"
+    } elseif {$named} {
         set folder $::env(SIGNOFF_DIR)
     } elseif {[llength $arguments] == 1} {
         set folder [lindex $arguments 0]

@@ -296,9 +296,8 @@ Findings
        drain, with M1 at 20.1 times M1R's current.
      - ``tests/driver.test: driver-current-*``, and ``benches/irefstep.sp``
        with the own row ``irefstep_overshoot``, which holds the overshoot of
-       M1's current after a 10 % IREF step at 13 % of the step (the
-       overshoot of a second-order loop with the 55 ° margin of the pm row).
-       The peak of 22 to 28 % seen earlier on the schematic is in VREP, not
+       M1's current after a 10 % IREF step at 13 % of the step (see finding
+       E9 for the reason of that limit). The peak of 22 to 28 % seen earlier on the schematic is in VREP, not
        in M1's current. The same step raises VCG slowly, which lifts the
        drains of M1 and M1R together, and the replica loop answers by
        lowering VREP.
@@ -456,6 +455,21 @@ Findings
        settles at 21.67 mA. A nodeset is only the solver's first guess, so
        it cannot hold a node that the circuit moves.
      - The idd row over 40 samples in the sign-off run
+   * - E9 Reason of the step-overshoot limit
+     - The 13 % limit of ``irefstep_overshoot`` was given as the step
+       overshoot of a second-order loop with the 55 ° of the pm row. The
+       loop is not second-order. In a review run on commit 2f53d21, a 1 mV
+       step at the follower overshot 9.7 % at tt, where Tian's probe reads
+       68.5 °, against 2.3 % for a two-pole loop with that margin.
+     - low
+     - The limit stays at 13 %, with a reason that does not rest on the loop's
+       order. The step is 10 % of IREF, so 13 % of it lets M1 run at most
+       1.3 % past its final current (0.23 mA at 18 mA) while the loop
+       settles. The supply budget's reserve of 3.75 mA takes that, and a
+       loop that rings harder than this is caught before it eats into the
+       reserve.
+     - The own row ``irefstep_overshoot`` (4.18 % at slow_hot in the run
+       listed below)
 
 Figures after RC extraction
 ---------------------------

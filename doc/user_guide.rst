@@ -137,7 +137,7 @@ kit's models. ``PDK_ROOT`` must name the folder that holds ``ihp-sg13g2``, and
 ngspice and ``setpriv`` (util-linux) must be on ``PATH``. To build the tables of
 one device at the specification corners, you run::
 
-    bocsize lut build -dev sg13_lv_nmos
+    bin/bocsize lut build -dev sg13_lv_nmos
 
 The device can be sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or sg13_hv_pmos.
 Without ``-corners``, the command builds the sections and temperatures of the
@@ -148,14 +148,14 @@ temperature appended (for example ``mos_ss@-40``), as the crossings need. The
 sections mos_sf and mos_fs are used by no specification corner, so they always
 need a temperature. You can give a list in quotes or braces::
 
-    bocsize lut build -dev sg13_hv_nmos -corners {mos_tt mos_ss@-40}
+    bin/bocsize lut build -dev sg13_hv_nmos -corners {mos_tt mos_ss@-40}
 
 One table is written for each section and temperature, as
 ``build/lut/DEVICE/SECTION_TEMP.tsv`` under the folder in which the command
 runs (for example ``build/lut/sg13_lv_nmos/mos_ss_85.tsv``). To see these paths
 without running anything, you run::
 
-    bocsize lut paths -dev sg13_lv_nmos
+    bin/bocsize lut paths -dev sg13_lv_nmos
 
 The Makefile takes its table names from ``lut paths``, so ``make`` depends on
 the tables themselves. When a table of a device is missing or older than
@@ -183,7 +183,7 @@ Sizing the driver
 
 To size the driver cell, you run::
 
-    bocsize driver -cs sg13_lv_nmos -cg sg13_hv_nmos -vdd 3.3 -idd 25m
+    bin/bocsize driver -cs sg13_lv_nmos -cg sg13_hv_nmos -vdd 3.3 -idd 25m
 
 ``-cs`` and ``-cg`` name the devices of M1 and M2, which must be sg13_lv_nmos
 and sg13_hv_nmos. ``-vdd`` is the supply (2.5 to 3.6 V) and ``-idd`` is the
@@ -192,7 +192,7 @@ SPICE suffixes (25m, 0.45n, 1meg). The command reads the tables of
 sg13_lv_nmos, sg13_hv_nmos and sg13_hv_pmos at the three corners, and a table
 that is missing is built first. It then runs short ngspice simulations of the
 sized cell and writes these files into the folder named by ``-out`` (default
-``cells``):
+``build/cells`` of the folder in which you run it):
 
 .. list-table::
    :header-rows: 1
@@ -214,9 +214,9 @@ The match file holds the input and output networks as the subcircuits
 around the cell. Every inductor in it is an inductance L in series with a fixed
 resistance of 2π · 1.95 GHz · L / 10, so its Q is 10 at band centre.
 
-``make`` runs this command with ``-out build/cells``, so that a rebuild never
-overwrites the committed views. After a sizing change, ``make update-cells``
-copies the rebuilt views into ``cells``.
+A sizing run never writes the committed views in ``cells``. After a sizing
+change, ``make update-cells`` runs both sizing commands into ``build/cells``
+and copies the rebuilt views into ``cells``.
 
 The examples below are from the sizing run for 3.3 V and 25 mA that the
 Makefile runs, whose predictions are committed as
@@ -229,8 +229,8 @@ The command first prints the budget target for M1 (explained under "Supply
 budget" below) and the sizes of the main pair::
 
     driver: M1 current 18.00 mA of 25.00 mA, reserve 3.75 mA
-    driver: M1 sg13_lv_nmos L 0.13 um, gm/ID 6.0, Vgs 0.727 V, 40 fingers of 5.02 um
-    driver: M2 sg13_hv_nmos L 0.60 um at Vsb 1.00 V, gm/ID 5.0, Vgs 1.232 V, 160 fingers of 7.08 um
+    driver: M1 sg13_lv_nmos L 0.13 um, gm/ID 6.0 1/V, Vgs 0.727 V, 40 fingers of 5.02 um
+    driver: M2 sg13_hv_nmos L 0.60 um at Vsb 1.00 V, gm/ID 5.0 1/V, Vgs 1.232 V, 160 fingers of 7.08 um
 
 Both devices are sized from the tt tables at the budget target. M1 works at
 gm/ID = 6 with Vds equal to the 1.0 V target for Vx. M2 works at gm/ID = 5 with
@@ -243,7 +243,7 @@ M2R 8), and the replica devices use the same finger widths.
 M2's finger width is never wider than 10 µm, the finger width at which the
 tables were taken. When gm/ID = 5 asks for wider fingers, the command prints a
 line such as ``driver: M2 fingers of W um held to 10.00 um, the finger width of
-the tables, so M2 runs denser than gm/ID 5.0`` and draws 10 µm fingers, so M2
+the tables, so M2 runs denser than gm/ID 5.0 1/V`` and draws 10 µm fingers, so M2
 then works at a higher current density and a lower gm/ID than its target. The
 run for 3.3 V and 25 mA asks for 7.08 µm and prints no such line.
 
@@ -337,12 +337,12 @@ After the search the command re-centres M1 at its target, checks the input
 network against the ``gatebias`` preset of the op-amp, runs the admittance
 again on the final sizes and prints its predictions at each corner::
 
-    driver: M1 18.942 mA at tt with MN1 of 10.00 um (+5.23 %)
-    driver: M1 18.017 mA at tt with MN1 of 9.50 um (+0.09 %)
+    driver: M1 18.942 mA at tt with MN1 of 10.00 um (+5.23 % against the 18.00 mA target)
+    driver: M1 18.017 mA at tt with MN1 of 9.50 um (+0.09 % against the 18.00 mA target)
     driver: RFIN capacitance 1.87 pF, block 20.0 pF, series 11.61 nH, Rf 5000 ohm, Cf 3.00 pF within the gatebias preset
 
     driver: predictions (tables for DC, admittance runs and lumped match for RF)
-      corner       M1 mA   gm mS    Vx V   VCG V total mA  gain dB   gin mS   K min |D| max  mu min   op Vx
+      corner       M1 mA   gm mS    Vx V   VCG V total mA  gain dB   gin mS   K min |D| max  mu min op Vx V
       tt           18.02   108.0   0.988   2.212    20.55    19.31     1.27    1.41   0.921  1.0010   0.988
       slow_hot     17.74    93.4   1.054   2.372    20.24    16.74     1.19    1.55   0.921  1.0012   1.064
       fast_cold    18.36   120.4   0.916   2.047    20.94    21.46     1.38    1.31   0.917  1.0008   0.913
@@ -389,13 +389,14 @@ diode is not at the preset's 5 µA/µm and 1 µm.
      - Largest \|Δ\| from 0.1 to 10 GHz
    * - mu min
      - Least Edwards–Sinsky μ from 0.1 to 10 GHz
-   * - op Vx
+   * - op Vx V
      - Vx at the DC operating point of the admittance run at that corner
 
-The column "op Vx" lets you compare the table prediction in "Vx V" with a
+The column "op Vx V" lets you compare the table prediction in "Vx V" with a
 simulation of the sized schematic, in which an ideal buffer of the deck stands
 in for the op-amp. The file ``bocamp_driver.predicted`` holds the same
-columns except "op Vx". The command stops with an error when M1 would leave
+columns except "op Vx V", each named with its unit (``im1_ma``, ``vx_v``,
+``vcg_v`` and so on). The command stops with an error when M1 would leave
 saturation at any corner at twice its bias current, the peak of a class-A
 swing.
 
@@ -458,7 +459,7 @@ generator uses for its metal current checks.
 Each generated file names its generator in its header. Do not edit these
 files, but change the sizing and run the command again. To write the netlists
 and symbols of a folder again from its params files without sizing, you run
-``bocsize driver -views FOLDER`` and ``bocsize opamp -views FOLDER`` (``make views`` runs both for ``cells``).
+``bin/bocsize driver -views FOLDER`` and ``bin/bocsize opamp -views FOLDER`` (``make views`` runs both for ``cells``).
 
 Layout current checks
 ~~~~~~~~~~~~~~~~~~~~~
@@ -482,7 +483,7 @@ Sizing the op-amp
 
 To size the bias op-amp, you run::
 
-    bocsize opamp -topology two_stage -load gatebias -pm 60
+    bin/bocsize opamp -topology two_stage -load gatebias -pm 60
 
 ``-topology`` is ``two_stage``, and ``folded_cascode`` is refused because that
 rival design is not built yet. ``-load`` names the load preset, and
@@ -490,8 +491,7 @@ rival design is not built yet. ``-load`` names the load preset, and
 (45 to 80, default 60) that the op-amp must hold over the whole preset at every
 corner. The command reads the sg13_hv_nmos and sg13_hv_pmos tables and writes
 ``bocamp_opamp.params.tcl``, ``.spice``, ``.sym`` and ``.predicted`` into
-``-out`` (default ``cells``). ``make`` runs it with ``-out build/cells``, and
-``bocsize opamp -views FOLDER`` writes the netlist and symbol again from the
+``-out`` (default ``build/cells``), and ``bin/bocsize opamp -views FOLDER`` writes the netlist and symbol again from the
 params file.
 
 The ``gatebias`` preset holds what the op-amp drives and how it is biased. The
@@ -545,7 +545,14 @@ worst gate-bias impedance at 10 MHz over the corners and bounds::
 A candidate passes with the margin of ``-pm`` or more and 35 Ω or less, which
 leaves 15 Ω of the zbias row for extraction (it added up to 7 Ω in the design
 review's runs). Of those that pass, the command
-keeps the least gm2, and for that gm2 the most margin. The figures come from a
+keeps the least gm2, and for that gm2 the most margin. When none passes, the
+command stops and names the nearest miss: the most margin of the candidates
+within 35 Ω, with its design, or the least impedance where no candidate is
+within 35 Ω. For ``-pm 80`` it ends with::
+
+    bocsize opamp: no design holds 80.0 deg over the gatebias load with the gate-bias impedance under 35 ohm at 10 MHz; the best margin found is 66.3 deg (greatest bounds, MIM x0.99, gm2 x0.9 at slow_hot), with gm2 8.0 mS, GBW 90 MHz, Cc 1.73 pF, Rz 1501 ohm and zbias 34.5 ohm (decks and logs of this run in …/build/opamp/run-PID)
+
+ The figures come from a
 small-signal model of the op-amp built from the tables, with the mirror pole,
 the Miller branch and the preset's load network. Its margin is read like the
 loop bench's, at the last unity crossing of the unwrapped phase.
@@ -553,15 +560,17 @@ loop bench's, at the last unity crossing of the unwrapped phase.
 The command then checks the chosen op-amp at transistor level at each corner,
 with the preset's load at its greatest bounds, and prints both::
 
-      corner      worst pm  worst zb  model pm   ugf MHz    run pm   ugf MHz    run zb   idd mA   vos mV
+      corner      worst pm  worst zb  model pm model ugf    run pm   run ugf    run zb  run idd  run vos
+                       deg       ohm       deg       MHz       deg       MHz       ohm       mA       mV
       tt              67.2      27.7      71.4      45.5      82.9      45.9      27.0    1.208     0.09
       slow_hot        66.3      34.5      71.4      38.8      84.5      38.9      33.6    1.206     0.12
       fast_cold       68.0      22.8      71.4      53.9      81.6      55.0      22.2    1.210     0.07
 
-"worst pm" and "worst zb" are the model's worst figures at that corner.
-"model pm" and its "ugf MHz" are the model at the check run's load, and "run
-pm", "ugf MHz", "run zb", "idd mA" and "vos mV" come from the check run: its
-loop is broken at the inverting input, a gate, because the check deck has no
+The second header line gives the unit of each column. "worst pm" and "worst
+zb" are the model's worst margin and gate-bias impedance at that corner.
+"model pm" and "model ugf" are the model at the check run's load, and "run
+pm", "run ugf", "run zb", "run idd" and "run vos" (the output offset) come from
+the check run: its loop is broken at the inverting input, a gate, because the check deck has no
 replica path. The command stops when a check run holds less than ``-pm``. The
 model and the run agree on the crossing within 3 %, and the model reads 10 to
 14 degrees less margin, because it leaves out the pair's path
@@ -576,7 +585,7 @@ Help and errors
 ``bocsize`` without arguments lists the commands and marks tmodel and
 interstage as not built yet. Every built command takes ``-h`` or ``--help`` and
 prints its options with their units, ranges and defaults, for example
-``bocsize driver -h``. A command that is not built yet stops with exit code 1.
+``bin/bocsize driver -h``. A command that is not built yet stops with exit code 1.
 
 .. list-table::
    :header-rows: 1
@@ -606,6 +615,15 @@ refused:
 - an ``-idd`` that leaves M1 less than 5 mA
 - a missing ``PDK_ROOT`` or kit, or ngspice or ``setpriv`` missing from
   ``PATH``
+- a temperature with a SPICE suffix (``mos_tt@27m``), because a temperature is
+  always in °C
+- a table whose header holds a grid line that cannot be read or does not step
+  from its first to its last voltage (the message names the table and the
+  line)
+- with ``-views``, a params file that holds anything but ``set`` lines, or a
+  finger or unit count (``_ng``, ``_count``) that is not a whole number of at
+  least 1 (the message names the params file, the key and the value); the
+  layout generators refuse the same counts
 
 Every output file is written under a temporary name and then renamed, and the
 views are all rendered before the first is written, so a command that fails
@@ -703,8 +721,9 @@ series block makes the output port almost lossless (1.0010 at tt in the
 extracted runs of the design review, section "Figures after RC extraction").
 The five ``powerup_*`` rows hold the peak voltages of M1 and M1R at 1.65 V. The
 row ``irefstep_overshoot`` holds the overshoot of M1's current after the IREF
-step at 13 % of the step, which is the overshoot of a second-order loop with
-the 55° margin of the pm row. The dc and irefstep benches take M1's drain
+step at 13 % of the step. M1 then runs at most 1.3 % past its final current,
+which the reserve of the supply budget takes (design review, finding E9). The
+dc and irefstep benches take M1's drain
 current (``im1_ma``) from a 0 V probe in the feed of the output inductor,
 because a device probe cannot name M1 in the extracted netlist.
 

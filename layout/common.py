@@ -162,6 +162,11 @@ def read_params(path, names):
             fail("params file %s has no '%s'" % (path, name))
         if not values[name] > 0:
             fail("params file %s: '%s' must be positive, got %g" % (path, name, values[name]))
+
+    # A finger or unit count is whole, so that no device is dropped or cut short.
+    for name, value in values.items():
+        if re.search(r"_(ng|count)$", name) and (value < 1 or value != math.floor(value)):
+            fail("params file %s: '%s' must be a whole number of at least 1, got %g" % (path, name, value))
     return values
 
 

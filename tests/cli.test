@@ -108,7 +108,11 @@ foreach {name setup arguments code pattern environment} [list \
     just-too-cold {} \
         {lut build -dev sg13_lv_nmos -corners mos_ff@-40.1} 1 {*-corners: 'mos_ff@-40.1': -40.1 C is outside*} {} \
     garbled-temp {} \
-        {lut build -dev sg13_lv_nmos -corners mos_ss@hot} 1 {*-corners: temperature of 'mos_ss@hot': 'hot' is not a number*} {} \
+        {lut build -dev sg13_lv_nmos -corners mos_ss@hot} 1 {*-corners: temperature of 'mos_ss@hot': 'hot' is not a number of degrees C*} {} \
+    suffixed-temp {} \
+        {lut paths -dev sg13_hv_nmos -corners mos_tt@27m} 1 {*-corners: temperature of 'mos_tt@27m': '27m' is not a number of degrees C (a temperature takes no suffix)*} {} \
+    suffixed-temp-build {} \
+        {lut build -dev sg13_lv_nmos -corners mos_ss@-40k} 1 {*-corners: temperature of 'mos_ss@-40k': '-40k' is not a number*} {} \
     repeated-corner {} \
         {lut build -dev sg13_lv_nmos -corners {mos_tt mos_tt@27}} 1 {*-corners: 'mos_tt@27' names the table mos_tt_27 a second time*} {} \
     empty-corners {} \
@@ -171,6 +175,93 @@ foreach {name setup arguments code pattern environment} [list \
     } -result [list $code 1 0 {}]
 }
 
+# committed params with one value changed, in a folder of the test's own
+proc params_folder {folder cell name value} {
+    foreach file {bocamp_cascode.params.tcl bocamp_driver.params.tcl bocamp_opamp.params.tcl} {
+        file copy -force [file join $::root cells $file] [file join $folder $file]
+    }
+    set path [file join $folder $cell.params.tcl]
+    set text [::bocsize::read_file $path]
+    if {![regsub -line "^set $name .*$" $text "set $name $value" text]} {error "$cell has no $name"}
+    ::bocsize::write_file $path $text
+}
+
+# counts that are not whole numbers, and whole ones that pass
+foreach {name command cell key value code} {
+    m2-half      driver bocamp_cascode m2_ng    0.5   1
+    cc-half      opamp  bocamp_opamp   cc_count 0.5   1
+    cbo-half     driver bocamp_driver  cbo_count 0.5  1
+    mo-half      opamp  bocamp_opamp   mo_ng    0.5   1
+    m2-fraction  driver bocamp_cascode m2_ng    160.9 1
+    m2-whole     driver bocamp_cascode m2_ng    161   0
+    cc-whole     opamp  bocamp_opamp   cc_count 2     0
+} {
+    set pattern [expr {$code ? "*params file */views/$cell.params.tcl: '$key' must be a whole number of at least 1, got '$value'*" : "*rewritten from its params*"}]
+    test cli-views-count-$name "$command -views with $key $value [expr {$code ? {is refused naming the file, key and value} : {passes}}]" -body {
+        set result [case views_count_$name "file mkdir views\nparams_folder views $cell $key $value" [list $command -views views] $code $pattern]
+        if {$code == 0} {lset result end {}}
+        set result
+    } -result [list $code 1 0 {}]
+}
+
+# a view that cannot be written stops -views before any file is rewritten
+test cli-views-folder-in-the-way {a symbol name taken by a folder leaves every view as it was} -body {
+    case views_blocked {
+        file mkdir views
+        foreach file {bocamp_cascode bocamp_driver} {
+            file copy [file join $::root cells $file.params.tcl] views
+            file copy [file join $::root cells $file.spice] views
+        }
+        file copy [file join $::root cells bocamp_cascode.sym] views
+        file mkdir views/bocamp_driver.sym
+    } {driver -views views} 1 {*-views: '*views/bocamp_driver.sym' is a folder*}
+} -result {1 1 0 {}}
+
+# a params file that loops or runs code
+foreach {name text pattern} {
+    endless  {while 1 {}}            {*views/bocamp_cascode.params.tcl cannot be read: invalid command name "while", and a params file holds only set lines*}
+    command  {set m1_w [expr 3]}     {*views/bocamp_cascode.params.tcl cannot be read: invalid command name "expr"*}
+} {
+    test cli-views-params-$name "a params file with '$text' is refused" -body {
+        case views_params_$name [list apply {{text} {
+            file mkdir views
+            foreach file {bocamp_cascode bocamp_driver} {file copy [file join $::root cells $file.params.tcl] views}
+            set channel [open views/bocamp_cascode.params.tcl a]
+            puts $channel $text
+            close $channel
+        }} $text] {driver -views views} 1 $pattern
+    } -result {1 1 0 {}}
+}
+
+# the default output folder is build/cells of the current folder
+test cli-default-out {without -out the views go to build/cells, checked before any run} -body {
+    case default_out {file mkdir build/cells/bocamp_driver.spice} [concat driver $good] 1 {*-out: '*/cli_default_out/build/cells/bocamp_driver.spice' is a folder*}
+} -result {1 1 0 {}}
+
+# table headers with a garbled grid line
+foreach {name line} {
+    zero-step   {# grid vds 0 3.3 0}
+    letter-step {# grid vgs 0 3.3 x}
+    no-span     {# grid vsb 1.2 1.2 0.2}
+    uneven-step {# grid vds 0 1.5 0.07}
+    short       {# grid vds 0 1.5}
+} {
+    test cli-table-grid-$name "a table whose grid line reads '$line' is refused with exit 1" -body {
+        case table_grid_$name [list apply {{line} {
+            set path [file join $::root build lut sg13_lv_nmos mos_tt_27.tsv]
+            set channel [open $path]
+            set header {}
+            while {[gets $channel row] >= 0 && [string index $row 0] eq "#"} {lappend header $row}
+            close $channel
+            set axis [lindex $line 2]
+            set index [lsearch -glob $header "# grid $axis *"]
+            lset header $index $line
+            file mkdir build/lut/sg13_lv_nmos
+            ::bocsize::write_file build/lut/sg13_lv_nmos/mos_tt_27.tsv "[join $header \n]\n"
+        }} $line] [concat driver $::good] 1 "*build/lut/sg13_lv_nmos/mos_tt_27.tsv line * '$line'*"
+    } -result {1 1 0 {}}
+}
+
 # an unwritable output folder
 test cli-out-unwritable {an output folder that cannot be written is named before any run} -body {
     set folder [unwritable [file join [scratch cli_unwritable] locked]]
@@ -185,7 +276,8 @@ test cli-out-unwritable {an output folder that cannot be written is named before
 foreach {name arguments code pattern} {
     usage       {}                       2 {usage: bocsize COMMAND*tmodel*(not built yet)*}
     help        {--help}                 0 {usage: bocsize COMMAND*}
-    driver-h    {driver -h}              0 {usage: bocsize driver*-vdd V *2.5 V to 3.6 V*-idd A*1 mA to 100 mA*-out FOLDER*(default: cells)*-views FOLDER*}
+    driver-h    {driver -h}              0 {usage: bocsize driver*-vdd V *2.5 V to 3.6 V*-idd A*1 mA to 100 mA*-out FOLDER*(default: build/cells)*-views FOLDER*Tables are read from build/lut*}
+    opamp-h     {opamp -h}               0 {usage: bocsize opamp*-pm DEG*45 deg to 80 deg*-out FOLDER*(default: build/cells)*-views FOLDER*folded_cascode is refused*tables are read from*build/lut*}
     driver-help {driver --help}          0 {usage: bocsize driver*}
     driver-late {driver -vdd 3.3 --help} 0 {usage: bocsize driver*}
     lut-h       {lut -h}                 0 {usage: bocsize lut build*-corners LIST*(default: mos_tt@27 mos_ss@85 mos_ff@-40)*-40 to 125 C*}

@@ -145,6 +145,40 @@ test layout-zero-fingers {a finger count of zero is refused} -body {
     list $code [regexp {'m2_ng' must be positive} $output]
 } -result {1 1}
 
+# counts that are not whole numbers stop the generator before it draws
+foreach {name key value cell} {
+    m2-half     m2_ng     0.5   bocamp_cascode
+    cc-half     cc_count  0.5   bocamp_opamp
+    cbo-half    cbo_count 0.5   bocamp_driver
+    mo-half     mo_ng     0.5   bocamp_opamp
+    m2-fraction m2_ng     160.9 bocamp_cascode
+} {
+    test layout-count-$name "$key $value is refused with the params file, the key and the value" -body {
+        set folder [file join $base count_$name]
+        file mkdir $folder
+        params_copy $folder [list $key $value]
+        lassign [generate $folder [file join $folder gds]] code output
+        concat [refused $code $output [file join $folder gds]] \
+            [regexp "params file \\S*$cell.params.tcl: '$key' must be a whole number of at least 1, got $value" $output]
+    } -result {1 1 1 0 1}
+}
+
+# whole counts either side of the committed ones are drawn
+foreach {name changes cell} {
+    m2-whole {m2_ng 161}     bocamp_cascode
+    cc-whole {cc_count 2}    bocamp_opamp
+} {
+    test layout-count-$name "[join $changes { }] is drawn" -body {
+        set folder [file join $base count_$name]
+        file mkdir $folder
+        params_copy $folder $changes
+        puts "  generating $cell with [join $changes { }]"
+        lassign [generate $folder [file join $folder gds] -rd cell=$cell] code output
+        if {$code} {puts $output}
+        list $code [file exists [file join $folder gds $cell.gds]]
+    } -result {0 1}
+}
+
 test layout-column-over {an M1 current 1 % past the Metal1 column rating stops the core} -body {
     set folder [file join $base column_over]
     file mkdir $folder

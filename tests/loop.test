@@ -263,6 +263,18 @@ test loop-argument {the folder may be given as an argument when SIGNOFF_DIR is u
     list $code [within $figures pm_deg 60 0.5]
 } -result {0 ok}
 
+# SIGNOFF_DIR names one folder and the argument another, each with a readable loop
+test loop-two-folders {SIGNOFF_DIR and an argument together are refused} -body {
+    lassign [three_pole_set 60 10e6 40e6] gain poles
+    set named [scratch loop/two_named]
+    set given [scratch loop/two_given]
+    write_loop $named [probe_rows [list three_pole $gain $poles]]
+    write_loop $given [probe_rows [list three_pole $gain $poles]]
+    lassign [run_loop $named [list $given]] code figures message
+    puts "  two folders: exit $code, $message"
+    list $code [dict exists $figures pm_deg] [string match "*SIGNOFF_DIR (*two_named) and the folder argument (*two_given) are both given*" $message]
+} -result {1 0 1}
+
 test loop-no-folder {neither SIGNOFF_DIR nor an argument fails} -body {
     lassign [run_loop ""] code figures message
     puts "  no_folder: exit $code, $message"

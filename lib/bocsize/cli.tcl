@@ -4,10 +4,10 @@ namespace eval ::bocsize {
     # command, state, synopsis, purpose
     variable commands {
         lut        {built "lut build|paths -dev DEVICE ?-corners LIST?" "gm/ID tables of one device, by default at the specification corners"}
-        driver     {built "driver -cs DEVICE -cg DEVICE -vdd V -idd A ?-out FOLDER?  or  driver -views FOLDER" "cascode core, replica bias and match of the driver cell, written to cells unless -out is given"}
+        driver     {built "driver -cs DEVICE -cg DEVICE -vdd V -idd A ?-out FOLDER?  or  driver -views FOLDER" "cascode core, replica bias and match of the driver cell, written to build/cells unless -out is given"}
         tmodel     {planned "tmodel -L1 H -L2 H -k K -Q Q -C1 F -C2 F -f LIST" "transformer T-model of the reference paper"}
         interstage {planned "interstage -zg {RE IM} -L1 H -C1 F" "driver-to-main interstage match"}
-        opamp      {built "opamp -topology two_stage|folded_cascode -load gatebias -pm DEG" "bias op-amp"}
+        opamp      {built "opamp -topology two_stage|folded_cascode -load gatebias -pm DEG ?-out FOLDER?  or  opamp -views FOLDER" "bias op-amp, written to build/cells unless -out is given (folded_cascode is not built yet)"}
     }
     variable help_words {-h -help --help}
 }

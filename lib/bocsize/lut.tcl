@@ -130,6 +130,9 @@ proc ::bocsize::lut::corner {entry {what corner}} {
     lassign $parts section temp
     check_section $section $what
     if {[llength $parts] == 2} {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $temp]} {
+            ::bocsize::fail "$what: temperature of '$entry': '$temp' is not a number of degrees C (a temperature takes no suffix)"
+        }
         set temp [::bocsize::number $temp "$what: temperature of '$entry'"]
         ::bocsize::check_temperature $temp "$what: '$entry'"
         return [list $section $temp]
@@ -542,13 +545,15 @@ proc ::bocsize::lut::read_table {handle table device section temp} {
     set info {}
     set content [::bocsize::read_file $table]
     set offset 0
+    set number 0
     while {[string index $content $offset] eq "#"} {
         set next [string first \n $content $offset]
         if {$next < 0} break
         set line [string range $content $offset $next-1]
         set offset [expr {$next + 1}]
-        if {[regexp {^# grid (vgs|vds|vsb) (\S+) (\S+) (\S+)$} $line -> axis first last step]} {
-            dict set grid $axis [list $first $last $step]
+        incr number
+        if {[string match "# grid *" $line]} {
+            dict set grid {*}[grid_line $table $number $line]
         } elseif {[regexp {^# (device|section|temperature|kit|ngspice) (.*)$} $line -> key value]} {
             dict set info $key $value
         }
@@ -622,6 +627,28 @@ proc ::bocsize::lut::read_table {handle table device section temp} {
     dict set loaded $handle [dict create path $table lengths $found grid $grid info $info \
         gate_points $gate_points]
     return $handle
+}
+
+# one grid line of a table header
+# The reader divides by the step and counts points from it, so every field is checked here.
+proc ::bocsize::lut::grid_line {table number line} {
+    set where "$table line $number"
+    if {![regexp {^# grid (vgs|vds|vsb) (\S+) (\S+) (\S+)$} $line -> axis first last step]} {
+        ::bocsize::fail "$where: '$line' does not read '# grid vgs|vds|vsb FIRST LAST STEP'"
+    }
+    foreach value [list $first $last $step] {
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e3} {
+            ::bocsize::fail "$where: '$line' holds '$value', which is not a voltage"
+        }
+    }
+    if {$step <= 0 || $last <= $first} {
+        ::bocsize::fail "$where: '$line' needs LAST above FIRST and a positive STEP"
+    }
+    set count [expr {($last - $first) / $step}]
+    if {abs($count - round($count)) > 1e-6 || $count > 1e4} {
+        ::bocsize::fail "$where: '$line' does not step from FIRST to LAST in a whole number of steps"
+    }
+    list $axis [list $first $last $step]
 }
 
 proc ::bocsize::lut::entry {handle} {

@@ -33,7 +33,7 @@ namespace eval ::bocsize::opamp {
         topology {kind word required 1 placeholder NAME about "op-amp topology" values {two_stage folded_cascode}}
         load     {kind word required 1 placeholder PRESET about "load preset of the op-amp output" values gatebias}
         pm       {kind number default 60 unit deg min 45 max 80 about "least phase margin over the preset load at every corner"}
-        out      {kind folder default cells about "folder that receives the views and predictions"}
+        out      {kind folder default build/cells about "folder that receives the views and predictions"}
     }
     variable views_spec {
         views {kind folder required 1 about "folder whose op-amp params file is turned into a netlist and symbol again"}
@@ -42,8 +42,12 @@ namespace eval ::bocsize::opamp {
     variable notes "  -views FOLDER    write the op-amp netlist and symbol in FOLDER again from its params file, without sizing
 
 The op-amp draws the current that driver reserves for it, biased from PB of the
-IREF mirror. A run works in build/opamp/run-PID, which becomes build/opamp/last
-when the run succeeds."
+IREF mirror. Only two_stage is built; folded_cascode is refused until the rival
+design is built. The sg13_hv_nmos and sg13_hv_pmos tables are read from
+build/lut of the current folder and built there when missing. Without -out,
+the views go to build/cells of the current folder, and only 'make update-cells'
+copies them into cells. A run works in build/opamp/run-PID, which becomes
+build/opamp/last when the run succeeds."
 }
 
 proc ::bocsize::command_opamp {args} {
@@ -314,6 +318,30 @@ proc ::bocsize::opamp::prefer {candidate best} {
     expr {[dict get $candidate worst pm] > [dict get $best worst pm]}
 }
 
+# nearest miss
+# Within the zbias goal the most margin is nearest, and outside it the least zbias.
+proc ::bocsize::opamp::closer {candidate held goal} {
+    if {$held eq ""} {return 1}
+    set within [expr {[dict get $candidate worst zbias] <= $goal}]
+    set held_within [expr {[dict get $held worst zbias] <= $goal}]
+    if {$within != $held_within} {return $within}
+    if {$within} {return [expr {[dict get $candidate worst pm] > [dict get $held worst pm]}]}
+    expr {[dict get $candidate worst zbias] < [dict get $held worst zbias]}
+}
+
+proc ::bocsize::opamp::closest_text {closest goal} {
+    if {$closest eq ""} {return "no design was judged"}
+    set design [format "gm2 %.1f mS, GBW %.0f MHz, Cc %.2f pF, Rz %.0f ohm" [expr {[dict get $closest gm2] * 1e3}] \
+        [expr {[dict get $closest gbw] / 1e6}] [expr {[dict get $closest cc] * 1e12}] [dict get $closest rz]]
+    set worst [dict get $closest worst]
+    if {[dict get $worst zbias] <= $goal} {
+        return [format "the best margin found is %.1f deg (%s at %s), with %s and zbias %.1f ohm" [dict get $worst pm] \
+            [dict get $worst case] [dict get $worst corner] $design [dict get $worst zbias]]
+    }
+    format "no design keeps zbias within %.0f ohm, and the least found is %.1f ohm, with %s and %.1f deg" \
+        $goal [dict get $worst zbias] $design [dict get $worst pm]
+}
+
 # search gm2, GBW and Rz
 proc ::bocsize::opamp::search {sizes fit target} {
     variable gm2_choices
@@ -322,6 +350,7 @@ proc ::bocsize::opamp::search {sizes fit target} {
     variable resistor_width
     variable zbias_goal
     set best ""
+    set closest ""
     ::bocsize::say "opamp: search over gm2, GBW and Rz (worst figures over corners, load bounds, MIM and gm2 spreads)"
     foreach gm2 $gm2_choices {
         set trial [second_stage $sizes $gm2]
@@ -343,6 +372,8 @@ proc ::bocsize::opamp::search {sizes fit target} {
                 ::bocsize::say [format "  gm2 %.1f mS, GBW %2.0f MHz (Cc %.2f pF), Rz %5.0f ohm: pm %6.1f deg, zbias %5.1f ohm%s" \
                     [expr {$gm2 * 1e3}] [expr {$gbw / 1e6}] [expr {$cc * 1e12}] $rz [dict get $worst pm] [dict get $worst zbias] \
                     [expr {$ok ? "" : "  (misses)"}]]
+                set candidate [dict create gm2 $gm2 gbw $gbw cc $cc rz $rz worst $worst]
+                if {[closer $candidate $closest $zbias_goal]} {set closest $candidate}
                 if {$ok && [prefer [dict create gm2 $gm2 worst $worst] $best]} {
                     set chosen $trial
                     dict set chosen cc_w $side
@@ -356,7 +387,8 @@ proc ::bocsize::opamp::search {sizes fit target} {
         }
     }
     if {$best eq ""} {
-        ::bocsize::fail [format "no design holds %.1f deg over the gatebias load with the gate-bias impedance under %.0f ohm at 10 MHz" $target $zbias_goal]
+        ::bocsize::fail [format "no design holds %.1f deg over the gatebias load with the gate-bias impedance under %.0f ohm at 10 MHz; %s" \
+            $target $zbias_goal [closest_text $closest $zbias_goal]]
     }
     ::bocsize::say [format "opamp: chose gm2 %.1f mS, GBW %.0f MHz, Cc %.2f pF, Rz %.0f ohm: worst pm %.1f deg (%s at %s), worst zbias %.1f ohm" \
         [expr {[dict get $best gm2] * 1e3}] [expr {[dict get $best gbw] / 1e6}] [expr {[dict get $best cc] * 1e12}] [dict get $best rz] \
@@ -432,7 +464,8 @@ proc ::bocsize::opamp::report {design checked} {
         "corner worst_pm_deg worst_zbias_ohm model_pm_deg model_ugf_mhz check_pm_deg check_ugf_mhz check_zbias_ohm check_idd_ma check_offset_mv"]
     set each [dict get $design worst each]
     ::bocsize::say "\nopamp: worst over the preset load (model) and check runs at its greatest bounds"
-    ::bocsize::say [format "  %-10s %9s %9s %9s %9s %9s %9s %9s %8s %8s" corner "worst pm" "worst zb" "model pm" "ugf MHz" "run pm" "ugf MHz" "run zb" "idd mA" "vos mV"]
+    ::bocsize::say [format "  %-10s %9s %9s %9s %9s %9s %9s %9s %8s %8s" corner "worst pm" "worst zb" "model pm" "model ugf" "run pm" "run ugf" "run zb" "run idd" "run vos"]
+    ::bocsize::say [format "  %-10s %9s %9s %9s %9s %9s %9s %9s %8s %8s" "" deg ohm deg MHz deg MHz ohm mA mV]
     set values [dict create cc [dict get $design cc] rz [dict get $design rz]]
     set case [::bocsize::gatebias::case greatest 1.0]
     foreach corner [::bocsize::corner_names] {

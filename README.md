@@ -25,25 +25,25 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every it
 
 ## Commands
 
-You drive the tool like this:
+You drive the tool from the top of the repository like this:
 
-    bocsize lut build -dev sg13_lv_nmos
-    bocsize lut paths -dev sg13_lv_nmos
-    bocsize tmodel -L1 0.45n -L2 2.65n -k 0.6 -Q 10 -C1 6p -C2 2p -f {1.8e9 1.95e9 2.3e9}
-    bocsize interstage -zg {2.767 -11.126} -L1 1.8n -C1 25p
-    bocsize opamp -topology two_stage -load gatebias -pm 60
-    bocsize driver -cs sg13_lv_nmos -cg sg13_hv_nmos -vdd 3.3 -idd 25m
+    bin/bocsize lut build -dev sg13_lv_nmos
+    bin/bocsize lut paths -dev sg13_lv_nmos
+    bin/bocsize opamp -topology two_stage -load gatebias -pm 60
+    bin/bocsize driver -cs sg13_lv_nmos -cg sg13_hv_nmos -vdd 3.3 -idd 25m
+
+The sizing commands write their views to `build/cells` of the current folder unless `-out` names another folder. Only `make update-cells` copies them over the committed views in `cells/`.
 
 | command | purpose | state |
 |---|---|---|
 | `lut build` | gm/ID tables of one device, by default at the specification corners | available |
 | `lut paths` | paths of those tables, without running anything | available |
 | `driver` | cascode core, replica bias and match of the driver cell | available |
+| `opamp` | bias op-amp, Miller two-stage (the folded cascode is not built yet) | available |
 | `tmodel` | transformer T-model of the reference paper | not built yet |
 | `interstage` | driver-to-main interstage match and its bias impedance | not built yet |
-| `opamp` | bias op-amp, Miller two-stage (the folded cascode is not built yet) | available |
 
-`bocsize` without arguments lists the commands, and `bocsize COMMAND -h` prints the options of a command with their units, ranges and defaults. A command that is not built yet stops with an error and exit code 1. The tool is started by `bin/bocsize`, and `doc/user_guide.rst` describes its use.
+`bin/bocsize` without arguments lists the commands, and `bin/bocsize COMMAND -h` prints the options of a command with their units, ranges and defaults. A command that is not built yet stops with an error and exit code 1. `doc/user_guide.rst` describes the tool's use.
 
 The op-amp's output VOA is a pin that the bench fixture joins to VBO outside the cell, so that the loop bench can open the bias loop there.
 
