@@ -12,6 +12,7 @@ RP1 p1 0 50
 RP2 p2 0 50
 
 .control
+* begin dc measure
 op
 let idd_ma = -i(vdd) * 1000
 let im1_ma = i(vfeed) * 1000
@@ -19,5 +20,6 @@ let vx = v(xdut.x1.x)
 let vcg = v(xdut.vcg)
 let vbo = v(vbo)
 print idd_ma im1_ma vx vcg vbo
+* end dc measure
 .endc
 .end

@@ -11,6 +11,7 @@ RP2 p2 0 50
 .control
 tran 2n 6u
 
+* begin power-up measure
 * peaks on the thin-oxide devices, all sources at VSS
 meas tran m1_gate_max_v MAX v(rfin)
 meas tran m1_drain_max_v MAX v(xdut.x1.x)
@@ -19,5 +20,6 @@ meas tran m1r_drain_max_v MAX v(xdut.xr)
 let gate_drain = abs(v(xdut.x1.x) - v(rfin))
 meas tran m1_gate_drain_max_v MAX gate_drain
 meas tran vx_settled_v FIND v(xdut.x1.x) AT=5.9u
+* end power-up measure
 .endc
 .end

@@ -12,8 +12,10 @@ RP2 p2 0 50
 IZ 0 rfin dc 0 ac 1
 
 .control
+* begin impedance measure
 ac lin 1 10e6 10e6
 let z10m_ohm = mag(v(rfin))
 print z10m_ohm
+* end impedance measure
 .endc
 .end

@@ -393,8 +393,23 @@ Findings
        sign-off ties it to ground through 1e15 Ω.
      - low
      - Not removed. The body is the resistor itself, and no drawn wire can
-       give the extracted node a conductive path.
-     - ``miss:floating_nets``
+       give the extracted node a conductive path, so this is a limit of the
+       extraction and stands as the ``tool:`` row
+       ``pex:floating_rppd_bodies``. The bench ``bodies`` stands in for it.
+       It moves each body's capacitance half to each head of its resistor and
+       runs the sp bench on both netlists. In ``signoff sim`` runs of commit
+       2f53d21 the least gain fell by 0.119, 0.103 and 0.135 dB (tt,
+       slow_hot, fast_cold), K by 0.009, 0.016 and 0.007, and μ did not
+       move, because its least value lies at 0.1 GHz. The figure is
+       pessimistic. The kit's rppd model already holds the body's
+       capacitance to substrate (8.2 fF for XRF against 10.3 fF extracted to
+       VSS), and that share is moved as well. Moving only the coupling to
+       other nets cost 0.047 dB at tt.
+     - The bench ``bodies`` with the own rows ``bodies_gain`` and
+       ``bodies_mu`` (the gain and μ rows' limits on the moved netlist) and
+       the stretch row ``bodies_stability``, and ``tests/bodies.test`` for
+       the netlist rewrite (splits checked in both line orders, a closed-form
+       capacitance after the move, and every refusal)
    * - E4 Planted CS width fault after the repair
      - With M1 at half width the redrawn and damped stage still gave
        12.02 dB at slow_hot, so the gain row passed by 0.02 dB and the

@@ -679,6 +679,29 @@ review, finding E7).
        series source and one with a 1 A shunt current into VOA, from 1 kHz to
        10 GHz. ``benches/loop.tcl`` combines them by Tian's method.
      - ``pm_deg``, ``ugf_mhz``
+   * - bodies
+     - The sp bench, run by ``benches/bodies.tcl`` on the extracted netlist as
+       it is and on a copy with each floating rppd body's capacitance moved
+       half to each head of its resistor
+     - ``gain_min_db``, ``k_min``, ``delta_max``, ``mu_min``, ``gin_min_ms``
+       of the copy, and each one's change (``gain_change_db``, ``k_change``,
+       ``delta_change``, ``mu_change``, ``gin_change_ms``)
+
+The measure lines of the dc, powerup and zbias benches sit between marker
+comments (``* begin dc measure`` and ``* end dc measure``, for example), and
+``tests/measures.test`` runs them on stub cells whose nodes carry known
+voltages and currents. Every figure must come out at its known value, and a
+probe swapped for a neighbouring node must move its figure off it.
+``tests/irefstep.test`` does the same for the IREF step bench.
+
+The bodies bench stands in for a limit of the extraction. Magic extracts the
+body of every rppd as a net of its own that holds only coupling capacitance,
+and ``signoff`` ties each such net to ground through 1e15 Ω. The script pairs
+each of these nets (the ``Rfloat`` lines of the extracted netlist) with the one
+rppd whose two heads it couples to, and stops when a net matches no rppd or
+more than one, or when the netlist holds no ``Rfloat`` line at all. The figure
+is pessimistic, because the kit's rppd model already holds the body's
+capacitance to substrate and that share is moved as well.
 
 The loop bench's post script takes the voltage loop gain Tv = −v(VOA)/v(VBO)
 from the first copy and the current loop gain Ti = −(1 + i)/i from the probe

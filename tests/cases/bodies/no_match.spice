@@ -1,0 +1,12 @@
+* a body that reaches one head only
+.subckt no_match A B C D VSS
+X1 A B VSS rppd l=10u w=1u b=0 postsim=1
+X2 C D VSS rppd l=1u w=10u b=0 postsim=1
+Cw1 VSS net_1 4e-15
+Cw2 net_1 A__p1 2e-16
+Cw3 VSS net_2 8e-16
+Cw4 net_2 C__p2 1e-16
+Cw5 net_2 D__p2 1e-16
+Rfloat0 net_1 0 1e15
+Rfloat1 net_2 0 1e15
+.ends no_match
