@@ -12,7 +12,8 @@ small decks of its own, and reported four faults (R20 to R23). Findings E1 to
 E4 come from simulations of the built core after RC extraction, and their
 figures are listed under "Figures after RC extraction". Finding E5 came from
 the layout generator's current check, E6 from a fault drawn at review and E7
-from a CI run.
+from a CI run. E8 and E9 come from a review of the cell as landed at commit
+2f53d21.
 
 The table gives each finding with its failing case and the test or run that
 covers it. Where that test or run is not written yet, the finding stands in
@@ -470,6 +471,47 @@ Findings
        settles at 21.67 mA. A nodeset is only the solver's first guess, so
        it cannot hold a node that the circuit moves.
      - The idd row over 40 samples in the sign-off run
+   * - E8 Vx without a bound
+     - In a review run on commit 2f53d21, XMP2 at half its width lowered VCG
+       from 2.245 V to 1.551 V and Vx from 1.016 V to 0.447 V, which leaves
+       M1 at the edge of triode. The gain still held 13.62 dB at slow_hot,
+       and only the comparison of the committed views noticed.
+     - medium
+     - Vx is held between two own rows on the dc bench, 0.70 V and 1.15 V,
+       both derived by ``studies/vx_bounds.tcl`` on the schematic of commit
+       2f53d21 (one run of 37 minutes).
+
+       The floor keeps M1 saturated at the class-A peak, twice the bias
+       current. From the tables, M1's saturation voltage there is 0.458,
+       0.499 and 0.442 V (tt, slow_hot, fast_cold), and X falls by 0.162,
+       0.182 and 0.145 V as M2's Vgs rises with the current. The sum is
+       largest at slow_hot, 0.681 V, and the row is set at 0.70 V. A
+       transient at the drive that a +8 dBm output P1dB needs confirms it:
+       there the least v(X) meets M1's saturation voltage at a DC Vx of
+       0.604, 0.632 and 0.579 V. At each corner's own P1dB drive, M1's
+       current peaks at 3.1 to 3.6 times its bias and M1 reaches its
+       saturation voltage at the nominal Vx, so the floor guards the
+       class-A range up to the specification's +8 dBm, not the drive at
+       P1dB itself.
+
+       The ceiling keeps M1's peak drain voltage within the 1.65 V of the
+       thin oxide (SG13G2 Process Specification, section 2.1) at the P1dB
+       drive. In settled transients at each corner's P1dB (+14.2, +12.9 and
+       +15.2 dBm at the output) v(X) rises 0.467, 0.464 and 0.464 V above its
+       DC value, while M1's drain-to-gate voltage peaks at only 1.00 to
+       1.11 V, so Vds sets the limit. 1.65 V less 0.467 V is 1.183 V, and
+       the row is set at 1.15 V, which also covers the 76 to 81 mV rise of
+       VCG under drive that the runs show. The cause of that rise is not
+       found. Past the P1dB drive the ceiling does not hold: at 0 dBm of
+       input, 7 dB past the input P1dB at tt, M1's drain-to-gate voltage
+       reaches 1.67 V at tt and 1.73 V at slow_hot, whatever Vx is
+       (``miss:overdrive_m1_vdg``).
+
+       The planted fault ``vcg_mirror_halved`` halves XMP2 in the committed
+       params. On the schematic it gives Vx of 0.427, 0.453 and 0.405 V,
+       0.25 V or more under the floor.
+     - The own rows ``vx_low`` and ``vx_high``, and the fault
+       ``vcg_mirror_halved``, which must fail ``vx_low``
    * - E9 Reason of the step-overshoot limit
      - The 13 % limit of ``irefstep_overshoot`` was given as the step
        overshoot of a second-order loop with the 55 ° of the pm row. The

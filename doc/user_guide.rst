@@ -728,7 +728,7 @@ You run sign-off from the top of the repository with::
 
 which builds the tables, the cells and the layouts, runs the tests and then
 ``signoff run signoff/driver.toml``. The configuration includes the locked
-limits in ``signoff/driver.limits.toml``, lists the cells and the six
+limits in ``signoff/driver.limits.toml``, lists the cells and the seven
 testbenches, and adds rows of its own. It also compares every committed view in
 ``cells`` with the one rebuilt in ``build/cells``, and lists the planted faults
 of ``tests/faults``. Every cell is extracted with wire resistance
@@ -745,10 +745,19 @@ extracted runs of the design review, section "Figures after RC extraction").
 The five ``powerup_*`` rows hold the peak voltages of M1 and M1R at 1.65 V. The
 row ``irefstep_overshoot`` holds the overshoot of M1's current after the IREF
 step at 13 % of the step. M1 then runs at most 1.3 % past its final current,
-which the reserve of the supply budget takes (design review, finding E9). The
-dc and irefstep benches take M1's drain
-current (``im1_ma``) from a 0 V probe in the feed of the output inductor,
-because a device probe cannot name M1 in the extracted netlist.
+which the reserve of the supply budget takes (design review, finding E9).
+
+The rows ``vx_low`` and ``vx_high`` hold the DC voltage of the cascode node X
+between 0.70 V and 1.15 V. Below the floor M1 leaves saturation at twice its
+bias current, and above the ceiling X's swing at the P1dB drive takes M1's
+drain past 1.65 V (design review, finding E8). A bias fault can move Vx this
+far while the gain row still passes. The rows ``bodies_gain`` and
+``bodies_mu`` hold the gain and μ rows' limits on the bodies bench, and
+``bodies_stability`` prints its K as a stretch row.
+
+The dc and irefstep benches take M1's drain current (``im1_ma``) from a 0 V
+probe in the feed of the output inductor, because a device probe cannot name
+M1 in the extracted netlist.
 
 A whole run takes minutes. The report is written to
 ``build/signoff/driver/report.json``, and the last line of the output gives the

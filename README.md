@@ -58,6 +58,7 @@ The op-amp's output VOA is a pin that the bench fixture joins to VBO outside the
 | `signoff/` | sign-off configuration, locked limits and pending list |
 | `doc/` | user guide and design review |
 | `tests/` | test runner, own test cases, fixtures and fault patches |
+| `studies/` | scripts of studies run outside CI, whose figures the design review cites |
 | `build/` | tables, GDS and run folders, never committed |
 
 The project's own guard-ring and device-voltage checks are not written yet, and they are listed in `signoff/pending`.
