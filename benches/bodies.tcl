@@ -9,7 +9,7 @@ namespace eval ::bodies {
     variable figures {gain_min_db k_min delta_max mu_min gin_min_ms}
     variable changes {gain_min_db gain_change_db k_min k_change delta_max delta_change mu_min mu_change gin_min_ms gin_change_ms}
 
-    # the [spice] include files of signoff/driver.toml
+    # includes of the configuration
     variable includes {benches/fixture.sp cells/bocamp_match.spice}
 }
 
@@ -195,7 +195,7 @@ proc ::bodies::candidates {body resistors} {
     return [list $found [dict keys $reached]]
 }
 
-# pair each body with one rppd
+# pair bodies with rppds
 # A body whose heads' nets run beside another rppd's heads reaches two
 # resistors. Such a body takes the one that no other body must take, and the
 # check fails when that still leaves a choice.
@@ -347,7 +347,7 @@ proc ::bodies::rewrite {survey assignment} {
     return [dict create text [join $output \n] summary $summary capacitors $moves]
 }
 
-# read, pair and rewrite one netlist
+# move one netlist
 proc ::bodies::move {path} {
     set text [::bocsize::read_file $path]
     set survey [survey $path $text]

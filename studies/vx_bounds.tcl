@@ -3,7 +3,7 @@
 lappend auto_path [file normalize lib]
 package require bocsize
 
-# set up the kit and the simulator
+# kit and simulator
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {set ::env(PDK_ROOT) /opt/pdk}
 set ::env(PDK) ihp-sg13g2
 set ::env(OMP_NUM_THREADS) 1
@@ -43,7 +43,7 @@ if {![regexp {XLF\s+\S+\s+\S+\s+bocamp_inductor\s+l=(\S+)} [::bocsize::read_file
     ::bocsize::fail "no XLF line in cells/bocamp_match.spice to take the output feed inductor from"
 }
 
-# rebuild the driver with XMP2 scaled
+# driver with XMP2 scaled
 proc driver_netlist {scale} {
     global driver
     set values $driver
@@ -51,12 +51,12 @@ proc driver_netlist {scale} {
     ::bocsize::writer::cell_spice $::bocsize::writer::generator bocamp_driver $values
 }
 
-# check the rebuilt netlist against the committed one
+# rebuilt against committed
 if {[driver_netlist 1.0] ne [::bocsize::read_file [file join $cells bocamp_driver.spice]]} {
     ::bocsize::fail "the driver netlist rebuilt from cells/bocamp_driver.params.tcl differs from cells/bocamp_driver.spice"
 }
 
-# write the deck header at a corner
+# deck header
 proc header {title corner scale} {
     global cells fixture
     set text "* $title\n[::bocsize::decks::corner_header $corner]"
@@ -70,7 +70,7 @@ proc header {title corner scale} {
     append text ".nodeset v(vbo)=0.75 v(voa)=0.75\n"
 }
 
-# measure the operating point and S21 at 1.95 GHz
+# operating point and S21
 proc dc_deck {corner scale} {
     global m1
     set text [header "bocamp_driver Vx and gain, XMP2 width x$scale" $corner $scale]
@@ -148,7 +148,7 @@ proc finish {channel label begun} {
     incr ::running -1
 }
 
-# read the printed figures of a log
+# printed figures
 proc figures {path} {
     set result {}
     foreach line [split [::bocsize::read_file $path] \n] {
@@ -159,7 +159,7 @@ proc figures {path} {
     return $result
 }
 
-# reduce one transient to its window figures
+# window figures
 # The fundamental at port 2 is one DFT bin over the last whole periods, by the
 # trapezoid rule, since the time steps are not all equal.
 proc analyse {path} {
@@ -196,7 +196,7 @@ proc analyse {path} {
     }
     set swing [expr {2.0 * hypot($real, $imaginary) / ($stop - $begin)}]
 
-    # take the extremes over the window
+    # window extremes
     set low 1e9
     set margin 1e9
     set high -1e9
@@ -241,7 +241,7 @@ proc analyse {path} {
         vcg_last $late_vcg vcg_drift [expr {$late_vcg - $early_vcg}] peak_drift [expr {$late_high - $early_high}]
 }
 
-# find the level where the gain has fallen 1 dB
+# 1 dB compression level
 proc crossing {points small} {
     set previous ""
     foreach {level gain} $points {
@@ -255,7 +255,7 @@ proc crossing {points small} {
     return ""
 }
 
-# find where y crosses a target along {x y} pairs
+# crossing of a target
 proc interpolate {pairs target} {
     set previous ""
     foreach pair $pairs {
@@ -288,7 +288,7 @@ proc show {value format {empty -}} {
 say "vx_bounds: schematic of cells/, output feed inductor $feed H, runs in $base"
 file mkdir $base
 
-# predict the floor terms from the tables
+# floor terms from tables
 say "\nvx_bounds: floor terms from the tables (M1 at twice its bias current)"
 set budget [::bocsize::driver::budget 25e-3]
 set fit [::bocsize::driver::fit_resistors [file join $base rppd]]
@@ -309,7 +309,7 @@ foreach corner $corners {
         [expr {2e3 * [dict get $predicted im1]}] $peak $fall $vgs $vth [expr {$vgs - $vth}] [expr {$vgs - $vth + $fall}]]
 }
 
-# run the level sweep and the Vx points
+# level sweep and Vx points
 say "\nvx_bounds: level sweep at XMP2 x1.00 ([format %.0f [expr {$settle_periods * $period * 1e9}]] ns settling, [format %.1f [expr {$window_periods * $period * 1e9}]] ns window, $step s step), operating point and S21 at each XMP2 width"
 set jobs {}
 foreach corner $corners {
@@ -338,7 +338,7 @@ foreach corner $corners {
         lappend points $level [expr {[dict get $result pout] - $level}]
     }
 
-    # add levels until the gain has fallen 1 dB
+    # levels until compressed
     set count 0
     while {[crossing $points $gain0] eq "" && $count < $extra_levels} {
         incr count
@@ -415,7 +415,7 @@ foreach corner $corners {
     }
     dict set results $corner sweep $sweep
 
-    # find the Vx where each sweep figure crosses its limit
+    # Vx at each limit
     set nominal [dict get [lindex $sweep 0] gain]
     foreach {key field target} [list spec_saturation spec_margin 0.0 spec_p1db spec_compression 1.0 \
             drive_saturation margin 0.0 drive_gain gain [expr {$nominal - 1.0}]] {
@@ -429,7 +429,7 @@ foreach corner $corners {
         [show [dict get $results $corner drive_gain] "%.3f V" $range]]
 }
 
-# derive the floor and the ceiling
+# floor and ceiling
 set floor 0.0
 set ceiling 1e9
 foreach corner $corners {

@@ -6,7 +6,7 @@ set ::cases [file join $::tests cases bodies]
 set ::script [file join $::root benches bodies.tcl]
 testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 
-# list capacitors as sorted lowercase node pairs with their values
+# capacitors as sorted pairs
 proc capacitor_list {lines} {
     set capacitors {}
     foreach line $lines {
@@ -17,7 +17,7 @@ proc capacitor_list {lines} {
     lsort $capacitors
 }
 
-# move a case and split its output into new and kept lines
+# new and kept lines
 proc move_case {name} {
     set moved [::bodies::move [file join $::cases $name.spice]]
     set new {}
@@ -41,7 +41,7 @@ proc summary_of {moved key} {
     list [dict get $entry body] [dict get $entry count] [format %.6g [expr {[dict get $entry total] * 1e15}]] [format %.6g [expr {[dict get $entry terminal] * 1e15}]]
 }
 
-# run the script as signoff does, returning exit code, output and stderr
+# run as signoff does
 proc run_script {name netlist} {
     set folder [scratch bodies/$name]
     set errors [file join $folder stderr.txt]
@@ -67,7 +67,7 @@ proc run_script {name netlist} {
     return [list $code $output $message]
 }
 
-# run the script on a case
+# run on a case
 proc case_script {name} {run_script $name [file join $::cases $name.spice]}
 
 # expected splits of pair.spice
@@ -126,7 +126,7 @@ test bodies-resolved {a body beside both rppd takes the one the other body does 
     list [dict get $moved assignment resolved] [capacitor_list [lsearch -all -inline -regexp $new {^Cw[45]_}]] {*}$lines
 } -result {{net_2 x2 net_1 x1} {{a c__p1 5e-18} {a d__p1 5e-18} {b c__p1 5e-18} {b d__p1 5e-18}} {resolved: X1 (heads A, B) takes net_1: 5 capacitors, 4.42 fF moved, 4 fF of it to VSS, the net of its body terminal} {resolved: net_1 also reaches the heads of X2, which net_2 takes as the only rppd left to it} {resolved: X2 (heads C, D) takes net_2: 3 capacitors, 1 fF moved, 0.8 fF of it to VSS, the net of its body terminal}}
 
-# refuse what cannot be paired or read
+# refused cases
 test bodies-no-match {a floating net that reaches one head only fails} -body {
     lassign [case_script no_match] code output message
     list $code [string match "*line 10: floating net net_1 matches no rppd; it couples to a, vss,*" $message] [regexp {_db = } $output]
@@ -178,7 +178,7 @@ test bodies-no-environment {a run outside signoff fails} -body {
     list $status [string match "*SIGNOFF_CORNER is not set*" $output]
 } -result {1 1}
 
-# simulate a head before and after the move
+# head before and after
 # With B, N and VSS grounded, the body hangs from A through C2 and to ground
 # through C1 + C3 + C4, so A sees C2 (C1 + C3 + C4) / (C1 + C2 + C3 + C4) =
 # 0.9 fF. After the move A sees (C1 + C2 + C3 + C4) / 2 = 5 fF. The rppd's own

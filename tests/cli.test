@@ -175,7 +175,7 @@ foreach {name setup arguments code pattern environment} [list \
     } -result [list $code 1 0 {}]
 }
 
-# committed params with one value changed, in a folder of the test's own
+# params with one value changed
 proc params_folder {folder cell name value} {
     foreach file {bocamp_cascode.params.tcl bocamp_driver.params.tcl bocamp_opamp.params.tcl} {
         file copy -force [file join $::root cells $file] [file join $folder $file]
@@ -186,7 +186,7 @@ proc params_folder {folder cell name value} {
     ::bocsize::write_file $path $text
 }
 
-# counts that are not whole numbers, and whole ones that pass
+# whole and broken counts
 foreach {name command cell key value code} {
     m2-half      driver bocamp_cascode m2_ng    0.5   1
     cc-half      opamp  bocamp_opamp   cc_count 0.5   1
@@ -204,7 +204,7 @@ foreach {name command cell key value code} {
     } -result [list $code 1 0 {}]
 }
 
-# a view that cannot be written stops -views before any file is rewritten
+# blocked view name
 test cli-views-folder-in-the-way {a symbol name taken by a folder leaves every view as it was} -body {
     case views_blocked {
         file mkdir views
@@ -217,7 +217,7 @@ test cli-views-folder-in-the-way {a symbol name taken by a folder leaves every v
     } {driver -views views} 1 {*-views: '*views/bocamp_driver.sym' is a folder*}
 } -result {1 1 0 {}}
 
-# a params file that loops or runs code
+# params that run code
 foreach {name text pattern} {
     endless  {while 1 {}}            {*views/bocamp_cascode.params.tcl cannot be read: invalid command name "while", and a params file holds only set lines*}
     command  {set m1_w [expr 3]}     {*views/bocamp_cascode.params.tcl cannot be read: invalid command name "expr"*}
@@ -233,12 +233,12 @@ foreach {name text pattern} {
     } -result {1 1 0 {}}
 }
 
-# the default output folder is build/cells of the current folder
+# default output folder
 test cli-default-out {without -out the views go to build/cells, checked before any run} -body {
     case default_out {file mkdir build/cells/bocamp_driver.spice} [concat driver $good] 1 {*-out: '*/cli_default_out/build/cells/bocamp_driver.spice' is a folder*}
 } -result {1 1 0 {}}
 
-# table headers with a garbled grid line
+# garbled grid lines
 foreach {name line} {
     zero-step   {# grid vds 0 3.3 0}
     letter-step {# grid vgs 0 3.3 x}

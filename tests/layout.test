@@ -145,7 +145,7 @@ test layout-zero-fingers {a finger count of zero is refused} -body {
     list $code [regexp {'m2_ng' must be positive} $output]
 } -result {1 1}
 
-# counts that are not whole numbers stop the generator before it draws
+# broken counts
 foreach {name key value cell} {
     m2-half     m2_ng     0.5   bocamp_cascode
     cc-half     cc_count  0.5   bocamp_opamp
@@ -163,7 +163,7 @@ foreach {name key value cell} {
     } -result {1 1 1 0 1}
 }
 
-# whole counts either side of the committed ones are drawn
+# whole counts
 foreach {name changes cell} {
     m2-whole {m2_ng 161}     bocamp_cascode
     cc-whole {cc_count 2}    bocamp_opamp

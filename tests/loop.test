@@ -263,7 +263,7 @@ test loop-argument {the folder may be given as an argument when SIGNOFF_DIR is u
     list $code [within $figures pm_deg 60 0.5]
 } -result {0 ok}
 
-# SIGNOFF_DIR names one folder and the argument another, each with a readable loop
+# two folders named
 test loop-two-folders {SIGNOFF_DIR and an argument together are refused} -body {
     lassign [three_pole_set 60 10e6 40e6] gain poles
     set named [scratch loop/two_named]

@@ -1,7 +1,7 @@
 # Bench measures on known waveforms
 source [file join [file dirname [info script]] common.tcl]
 
-# bench markers, stub analyses and tolerance
+# markers and tolerance
 set ::marker(powerup) "power-up measure"
 set ::marker(dc) "dc measure"
 set ::marker(zbias) "impedance measure"
@@ -10,7 +10,7 @@ set ::analysis(dc) ""
 set ::analysis(zbias) ""
 set ::tolerance 1e-4
 
-# power-up stub: M1 gate and drain, replica gate and drain
+# power-up stub
 # M1's gate-to-drain peak is its gate ahead of its drain at 1 us, so that the sign of the difference matters.
 set ::stub(powerup) {
 VDD vdd 0 3.3
@@ -40,7 +40,7 @@ set ::known(powerup) {
     m1_gate_drain_max_v 0.9 vx_settled_v 0.585
 }
 
-# dc stub: 15 mA through VFEED, 3 mA into the cell's VDD pin and IREF's 100 uA
+# dc stub, 18.1 mA in all
 set ::stub(dc) {
 VDD vdd 0 3.3
 IREF vdd iref 100u
@@ -69,7 +69,7 @@ RDD VDD VSS 1.1k
 
 set ::known(dc) {idd_ma 18.1 im1_ma 15.0 vx 0.4 vcg 1.1 vbo 0.75}
 
-# zbias stub: gate RC at RFIN, bias inductor to VBO and its RC
+# zbias stub
 set ::stub(zbias) {
 VDD vdd 0 3.3
 IREF vdd iref 100u
@@ -89,7 +89,7 @@ RDD VDD VSS 1k
 .ends bocamp_driver
 }
 
-# impedance of the zbias stub at 10 MHz
+# stub impedance at 10 MHz
 proc zbias_network {} {
     set w [::bocsize::rf::omega 10e6]
     set zbo [::bocsize::rf::inv [::bocsize::rf::c [expr {1.0 / 20}] [expr {$w * 2e-9}]]]
@@ -111,7 +111,7 @@ proc marked {bench} {
     return [lrange $lines [expr {$begin + 1}] [expr {$end - 1}]]
 }
 
-# swap one probe on the one line that matches
+# swap one probe
 proc swap {lines pattern from to} {
     set count 0
     set result {}
@@ -126,7 +126,7 @@ proc swap {lines pattern from to} {
     return $result
 }
 
-# run the lines on a stub and list the figures off their known values
+# figures off their values
 proc check {bench name lines {netlist {}}} {
     if {$netlist eq ""} {set netlist $::stub($bench)}
     set deck "* $bench measure on $name\n$netlist\n.control\n"
@@ -179,7 +179,7 @@ foreach bench {powerup dc zbias} {
     } -result {}
 }
 
-# one probe swapped for a neighbouring node
+# neighbouring probes
 foreach {bench name pattern from to figure} {
     powerup m1_gate_vrep {* m1_gate_max_v *} v(rfin) v(xdut.vrep) m1_gate_max_v
     powerup m1_drain_xr {* m1_drain_max_v *} v(xdut.x1.x) v(xdut.xr) m1_drain_max_v
@@ -200,7 +200,7 @@ foreach {bench name pattern from to figure} {
     } -result $figure
 }
 
-# a probed node or source missing from the stub
+# missing nodes
 test measures-powerup-missing-node {a stub without the replica drain fails the measure} -body {
     check powerup missing_node [marked powerup] [regsub -line {^VDRAIN_R .*$} $::stub(powerup) {}]
 } -returnCodes error -match glob -result {*failed: Error: measure  m1r_drain_max_v  max(TRIG) : no such vector as 'v(xdut.xr)'*}
@@ -213,7 +213,7 @@ test measures-zbias-missing-node {a stub whose RFIN net has another name fails t
     check zbias missing_node [marked zbias] [string map {" rfin" " gate"} $::stub(zbias)]
 } -returnCodes error -match glob -result {*failed: Error: RHS "mag(v(rfin))" invalid*}
 
-# the settled drain voltage is read at 5.9 us
+# run too short
 test measures-powerup-short-run {a run that ends before 5.9 us fails the measure} -body {
     set ::analysis(powerup) "tran 10n 5u"
     check powerup short_run [marked powerup]

@@ -629,7 +629,7 @@ proc ::bocsize::lut::read_table {handle table device section temp} {
     return $handle
 }
 
-# one grid line of a table header
+# table grid line
 # The reader divides by the step and counts points from it, so every field is checked here.
 proc ::bocsize::lut::grid_line {table number line} {
     set where "$table line $number"

@@ -9,7 +9,7 @@ namespace eval ::bocsize::writer {
     variable generator "bocsize driver"
     variable cells {bocamp_cascode bocamp_driver}
 
-    # commands that reading one params file may take
+    # params reader command limit
     variable command_limit 10000
 }
 
