@@ -57,7 +57,7 @@ proc ::bocsize::writer::params_read {path} {
 proc ::bocsize::writer::need {values names where} {
     foreach name $names {
         if {![dict exists $values $name]} {
-            ::bocsize::fail "$where [expr {[string match {params of *} $where] ? "have" : "has"}] no '$name'"
+            ::bocsize::fail "$where: '$name' is missing"
         }
         set value [dict get $values $name]
         if {![string is double -strict $value] || $value <= 0} {
