@@ -73,25 +73,27 @@ proc ::bodies::value {path number text} {
 # subcircuit, with its own nets.
 proc ::bodies::survey {path text} {
     set statements [statements $text]
+
+    # split each statement once
     set scope ""
+    set index -1
+    foreach statement $statements {
+        incr index
+        set words [regexp -all -inline {\S+} [dict get $statement text]]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {set scope [string tolower [lindex $words 1]]}
+        lset statements $index [dict merge $statement [dict create words $words first $first scope $scope]]
+        if {$first eq ".ends"} {set scope ""}
+    }
+
     set bodies {}
     set resistors {}
     set names {}
     set index -1
     foreach statement $statements {
         incr index
-        set line [dict get $statement text]
-        set number [dict get $statement number]
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set scope [string tolower [lindex $words 1]]
-            continue
-        }
-        if {$first eq ".ends"} {
-            set scope ""
-            continue
-        }
+        dict with statement {}
+        set line $text
         if {$first eq "" || [string index $first 0] in {* . ;}} continue
         dict lappend names $scope $first
 
@@ -134,21 +136,14 @@ proc ::bodies::survey {path text} {
     # gather each body's capacitors
     # A body must touch nothing but capacitors and its own Rfloat line, or
     # moving its capacitance would change more than that.
-    set scope ""
     set index -1
     foreach statement $statements {
         incr index
-        set line [dict get $statement text]
-        set number [dict get $statement number]
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
+        dict with statement {}
+        set line $text
         if {$first eq ".subckt"} {
-            set scope [string tolower [lindex $words 1]]
             set words [lrange $words 2 end]
-        } elseif {$first eq ".ends"} {
-            set scope ""
-            continue
-        } elseif {$first eq "" || [string index $first 0] in {* ;}} {
+        } elseif {$first eq "" || $first eq ".ends" || [string index $first 0] in {* ;}} {
             continue
         }
         if {![dict exists $bodies $scope]} continue
