@@ -4,6 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BOCSIZE = tclsh bin/bocsize
+PYTHON_EXE ?= python3
 DEVICES = sg13_lv_nmos sg13_hv_nmos sg13_hv_pmos
 TOOL = $(wildcard lib/bocsize/*.tcl)
 VIEWS = bocamp_cascode.params.tcl bocamp_cascode.spice bocamp_cascode.sym \
@@ -11,7 +12,7 @@ VIEWS = bocamp_cascode.params.tcl bocamp_cascode.spice bocamp_cascode.sym \
 	bocamp_driver.predicted bocamp_opamp.params.tcl bocamp_opamp.spice bocamp_opamp.sym \
 	bocamp_opamp.predicted
 
-.PHONY: all tables cells views layout test check signoff update-cells clean
+.PHONY: all tables cells views layout guard-ring test check signoff update-cells clean
 
 all: tables cells layout
 
@@ -57,6 +58,10 @@ layout: $(LAYOUTS)
 $(LAYOUTS) &: cells/bocamp_cascode.params.tcl cells/bocamp_opamp.params.tcl cells/bocamp_driver.params.tcl lib/bocsize/topology.txt $(wildcard layout/*.py)
 	mkdir -p build/tmp/layout
 	TMPDIR=$(CURDIR)/build/tmp/layout klayout -zz -r layout/generate.py -rd cell=all -rd params=cells -rd out=build/gds
+
+# own ring of the op-amp inside the driver
+guard-ring: $(LAYOUTS)
+	$(PYTHON_EXE) checks/guard_ring.py build/gds/bocamp_driver.gds bocamp_opamp
 
 test:
 	tclsh tests/run.tcl

@@ -21,5 +21,8 @@ let vcg = v(xdut.vcg)
 let vbo = v(vbo)
 print idd_ma im1_ma vx vcg vbo
 * end dc measure
+
+* every node for the device-voltage check
+write dc.raw
 .endc
 .end

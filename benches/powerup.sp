@@ -21,5 +21,8 @@ let gate_drain = abs(v(xdut.x1.x) - v(rfin))
 meas tran m1_gate_drain_max_v MAX gate_drain
 meas tran vx_settled_v FIND v(xdut.x1.x) AT=5.9u
 * end power-up measure
+
+* every node for the device-voltage check
+write powerup.raw
 .endc
 .end

@@ -23,6 +23,15 @@ set m2r_w 56.64
 set mc_l 0.13
 set mc_ng 1
 set mc_w 10.0
+set mcg_l 8.0
+set mcg_ng 8
+set mcg_w 40.0
+set mct_l 4.0
+set mct_ng 4
+set mct_w 20.0
+set mk_l 10.0
+set mk_ng 1
+set mk_w 0.5
 set mn0_l 1.0
 set mn0_ng 2
 set mn0_w 10.0

@@ -77,7 +77,11 @@ Findings
        and its \|Vds\| at 5.3 V, and every terminal pair of an sg13_lv device
        at 1.65 V (section 2.1). No gate is driven from the supply rail, and the
        switches are sg13_lv_nmos devices driven with 1.2 V logic levels.
-     - ``review:device_voltages``
+     - ``checks/device_voltages.tcl``, the post script of the dc, powerup and
+       biasoff benches, with ``tests/device_voltages.test`` (3.4 V and 3.2 V
+       on an hv gate, 1.7 V and 1.6 V on an lv gate, and a kit hv and lv
+       device in an ngspice run whose peaks are known by hand). The rows
+       ``dc_*``, ``powerup_*`` and ``biasoff_*`` hold the figures.
    * - R5 Fault rows that sign-off never matches
      - A fault whose target row is still pending is reported as
        ``driver:faults:NAME``. The locked pending list held only
@@ -104,17 +108,21 @@ Findings
        never sees this state.
      - medium
      - VCG comes from a mirrored copy of IREF, so it collapses when IREF is
-       absent. The device-voltage check must also run on a power-up bench and
-       on a dc run with IREF absent at fast_cold.
-     - ``review:bias_absent``
+       absent. The device-voltage check also runs on the power-up bench and
+       on the biasoff bench (IREF absent, operating point at every corner).
+     - Rows ``powerup_lv`` and ``biasoff_lv``. After RC extraction the worst
+       thin-oxide pair is 1.34 V at power-up and 0.42 V with IREF absent, in
+       the ``signoff run`` of the commit that adds the bias floor of R21.
    * - R8 Guard-ring check that passes without the op-amp ring
      - The ring of the top cell encloses every active area of
        ``bocamp_opamp``, so the check still passes after the
        ``guard_ring_missing`` patch and the fault is not caught.
      - medium
-     - The check must require a closed ring inside the hierarchy of
+     - The check requires a closed ring inside the hierarchy of
        ``bocamp_opamp`` itself.
-     - ``review:guard_ring_scope``
+     - ``checks/guard_ring.py`` with ``tests/guard_ring.test`` (a case with
+       only the top cell's ring fails with the missing-ring message), and the
+       fault ``guard_ring_missing``, whose ``says`` is that message.
    * - R9 Tables without overlap and junction capacitance
      - The OSDI values cgg, cgd and cdd are intrinsic. For a 10 µm
        sg13_lv_nmos the model gives a cgg of 3.8 fF against 15.9 fF from an AC
@@ -217,7 +225,9 @@ Findings
      - M2 is drawn at L = 0.6 µm. No sg13_hv_nmos may be drawn shorter than
        0.6 µm and no sg13_hv_pmos shorter than 0.5 µm (section 2.5), and the
        device-voltage check must fail a shorter device.
-     - M2 drawn at L = 0.6 µm. The check is ``review:hv_length``.
+     - M2 drawn at L = 0.6 µm. Rows ``hvn_length`` and ``hvp_length`` on the
+       dc bench, and ``tests/device_voltages.test`` (an sg13_hv_nmos at 0.5 µm
+       and an sg13_hv_pmos at 0.45 µm fail).
    * - R18 Tables without temperature
      - Tables built from the model sections alone are at 27 °C. For M1
        (200 µm, 18 mA, Vds = 1.0 V) at ss, gm is 101.3 mS at 27 °C against
@@ -256,10 +266,23 @@ Findings
        PB is 3.401 V and the IREF node 0 V, so XMN1 has 3.40 V from gate to
        drain, and a PMOS output device of the op-amp has 3.31 V.
      - high
-     - Not mended yet. The op-amp's tail and its output load sit on PB, so
-       the op-amp is off without IREF and does not pull VBO up. The floor on
-       the off nodes comes with the device-voltage check.
-     - ``review:bias_off_gate_oxide``
+     - The check confirmed both cases: 3.367 V from gate to source on an M2
+       finger at 1.0 µs of the extracted power-up run at fast_cold, and
+       3.401 V on XMN1 with IREF absent on the schematic. A stack of three
+       diode-connected sg13_hv_nmos devices (XMK1 to XMK3, 0.5/10 µm) now
+       pulls PB about 0.57 V under VDD while IREF is absent, and the trickle
+       that the PB mirrors carry holds VCG near 0.5 V and VTOP near 1.0 V.
+       Two sg13_hv_pmos gate capacitors from VDD (XMCG on VCG, XMCT on VTOP)
+       lift both nodes during the supply ramp, before the trickle can charge
+       their bypass. With IREF present the stack leaks nA and the supply
+       current moves by 1.5 µA. In the ``signoff run`` of the commit that adds
+       the floor, after RC extraction, the worst thick-oxide
+       gate is 2.98 V at power-up and 2.93 V with IREF absent, and the cell
+       draws 41 µA with IREF absent. The drawn area grows from 50585 to
+       75399 µm².
+     - Rows ``powerup_hv_gate``, ``biasoff_hv_gate`` and ``biasoff_idd``, and
+       the fault ``pb_floor_removed``, which drops the stack and must fail
+       ``biasoff_hv_gate``.
    * - R22 Supply budget over 25 mA with the op-amp
      - M1 ran at 18.93 mA at tt because MN1 carries 4.5 % more than MN0 at
        its higher drain voltage, and the predicted total left out the

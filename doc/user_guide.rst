@@ -659,7 +659,13 @@ review, finding E7).
      - Figures
    * - dc
      - Operating point
-     - ``idd_ma``, ``im1_ma``, ``vx``, ``vcg``, ``vbo``
+     - ``idd_ma``, ``im1_ma``, ``vx``, ``vcg``, ``vbo``, and the device
+       voltages
+   * - biasoff
+     - Operating point with IREF absent
+     - ``idd_off_ma``, the bias nodes (``pb_off_v``, ``vcg_off_v``,
+       ``vtop_off_v``, ``vrep_off_v``, ``vx_off_v``, ``vbo_off_v``), and the
+       device voltages
    * - sp
      - S-parameters between 50 Ω ports, and a second copy driven at RFIN by a
        unit AC current without the input match for gin
@@ -667,7 +673,8 @@ review, finding E7).
    * - powerup
      - VDD ramps in 1 µs, and IREF arrives 2 µs after the ramp ends
      - ``m1_gate_max_v``, ``m1_drain_max_v``, ``m1r_gate_max_v``,
-       ``m1r_drain_max_v``, ``m1_gate_drain_max_v``, ``vx_settled_v``
+       ``m1r_drain_max_v``, ``m1_gate_drain_max_v``, ``vx_settled_v``, and the
+       device voltages
    * - irefstep
      - IREF steps by 10 % at 1 µs
      - ``im1_step_pct``, ``overshoot_pct``
@@ -714,6 +721,52 @@ script on three-pole loops of +60° and −18°, on rising phases either side of
 0°, on two crossings in both orders and on an RC loop whose return ratio at
 1 Mrad/s is 4 − 2j in closed form.
 
+The dc, powerup and biasoff benches write every node with ngspice's
+``write``, and ``checks/device_voltages.tcl`` runs after each of them as
+their post script. It reads the netlist of the DUT instance (``xdut``) from
+the run folder, expands it down to the MOS devices and prints these figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 20 20
+
+   * - Figure
+     - Devices and quantity
+     - Limit
+     - SG13G2 Process Specification
+   * - ``lv_max_v``
+     - sg13_lv devices, peak voltage between any two terminals
+     - 1.65 V
+     - section 2.1
+   * - ``hv_gate_max_v``
+     - sg13_hv devices, peak \|Vgs\| and \|Vgd\|
+     - 3.3 V
+     - section 2.4
+   * - ``hv_vds_max_v``
+     - sg13_hv devices, peak \|Vds\|
+     - 5.3 V
+     - section 2.4
+   * - ``hvn_l_min_um``
+     - sg13_hv_nmos, shortest drawn length
+     - at least 0.6 µm
+     - section 2.4
+   * - ``hvp_l_min_um``
+     - sg13_hv_pmos, shortest drawn length
+     - at least 0.5 µm
+     - section 2.5
+
+Beside each figure it prints the worst device, its terminal pair and the
+time. It exits 1, which voids the run, when a node of a device is missing
+from the waveform, when a netlist line cannot be parsed or names an unknown
+device, or when the waveform is garbled. You can run it on a kept run
+folder with ``tclsh checks/device_voltages.tcl -dir FOLDER xdut powerup.raw``.
+
+With IREF absent, a weak stack of three diode-connected sg13_hv_nmos devices
+(XMK1 to XMK3) pulls PB about 0.5 V under VDD, so that no mirror gate carries
+the whole supply, and the trickle that the mirrors then carry holds VCG and
+VTOP off VSS. The gate capacitors XMCG and XMCT couple VCG and VTOP to VDD
+while the supply ramps (design review, finding R21).
+
 ``benches/replica_loop.sp`` is a schematic bench of the replica loop (VTOP,
 XMSF, VREP, M1R, M2R) that ``tests/replica.test`` runs with XMSF's gate opened
 from VTOP in a copy of the driver netlist. It holds 55° at every corner with
@@ -728,7 +781,7 @@ You run sign-off from the top of the repository with::
 
 which builds the tables, the cells and the layouts, runs the tests and then
 ``signoff run signoff/driver.toml``. The configuration includes the locked
-limits in ``signoff/driver.limits.toml``, lists the cells and the seven
+limits in ``signoff/driver.limits.toml``, lists the cells and the eight
 testbenches, and adds rows of its own. It also compares every committed view in
 ``cells`` with the one rebuilt in ``build/cells``, and lists the planted faults
 of ``tests/faults``. Every cell is extracted with wire resistance
@@ -746,6 +799,18 @@ The five ``powerup_*`` rows hold the peak voltages of M1 and M1R at 1.65 V. The
 row ``irefstep_overshoot`` holds the overshoot of M1's current after the IREF
 step at 13 % of the step. M1 then runs at most 1.3 % past its final current,
 which the reserve of the supply budget takes (design review, finding E9).
+
+The rows ``dc_lv``, ``dc_hv_gate`` and ``dc_hv_drain`` hold the device
+voltages in bias, the ``powerup_`` rows of the same names hold them at
+power-up and the ``biasoff_`` rows with IREF absent. ``hvn_length`` and
+``hvp_length`` hold the drawn lengths of the thick-oxide devices, and
+``biasoff_idd`` holds the supply current with IREF absent at 0.1 mA.
+
+The project's own guard-ring check proves that a closed ptap ring inside the
+hierarchy of ``bocamp_opamp`` encloses every active area of the op-amp. The
+driver's own ring does not count. You run it with ``make guard-ring``, and
+``tests/guard_ring.test`` runs it on the built GDS and on small cases that
+``tests/cases/guard_ring/cases.py`` writes.
 
 The rows ``vx_low`` and ``vx_high`` hold the DC voltage of the cascode node X
 between 0.70 V and 1.15 V. Below the floor M1 leaves saturation at twice its

@@ -30,7 +30,7 @@ PLACED = {
 # VCG runs lowest, so its drop to the core crosses no other drop. VDD is drawn twice as wide
 # because MP1 sits further from the pin than MP0, and any drop between their sources scales the
 # replica current.
-BUSES = ["VCG", "VSS", "VDD", "IREF", "PB", "VREP", "VRB", "XR", "VTOP", "NC"]
+BUSES = ["VCG", "VSS", "VDD", "IREF", "PB", "VREP", "VRB", "XR", "VTOP", "NC", "NK1", "NK2"]
 BUS_WIDTH = {"VSS": 1.2, "VDD": 2.4}
 BUS_PINS = ["VDD", "IREF"]
 BUS_SPACE = 0.4
@@ -347,7 +347,8 @@ def build(layout, core_values, amp_values, values, table):
     core_vss = core_ports["VSS"]
     descent = Box(sense_x, core_vss.y1, sense_x + SENSE_WIDTH, sense.y2)
     straps = [block.rows[0].sources[0] for block in sensed]
-    track = canvas.rect("Metal4", Box(min(strap.x1 for strap in straps), sense.y1, descent.x2, sense.y2))
+    track = canvas.rect("Metal4", Box(min([strap.x1 for strap in straps] + [descent.x1]), sense.y1,
+                                       max([strap.x2 for strap in straps] + [descent.x2]), sense.y2))
     for strap in straps:
         canvas.rect("Metal2", Box(strap.x1, track.y1, strap.x2, strap.y2))
         pad = canvas.rect("Metal3", Box(strap.x1, track.y1, strap.x2, track.y2))

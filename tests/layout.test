@@ -374,7 +374,7 @@ test layout-topology-no-clamp {the clamp follows the topology} -body {
     }]
     puts "  generating the driver without XMC1 and XMC2"
     lassign [generate $folder [file join $folder gds] -rd topology=$topology -rd cell=bocamp_driver] code output
-    list $code [regexp {10 transistors and XRB placed} $output] [file exists [file join $folder gds bocamp_driver.gds]]
+    list $code [regexp {15 transistors and XRB placed} $output] [file exists [file join $folder gds bocamp_driver.gds]]
 } -result {0 1 1}
 
 test layout-opamp-topology {an op-amp topology unlike the drawing stops the generator} -body {

@@ -240,6 +240,20 @@ proc ::bocsize::driver::size_devices {cs cg vdd budget} {
     dict set sizes mc_w 10.0
     dict set sizes mc_l $m1_length
     dict set sizes mc_ng 1
+
+    # With IREF late or absent, a weak diode stack pulls PB 0.5 V under VDD, and the trickle
+    # it mirrors holds VCG and VTOP off VSS. Both nodes couple to VDD through gate capacitance
+    # at power-up, before the trickle can charge their bypass. This keeps every thick-oxide
+    # gate within 3.3 V of RFOUT and VDD, and the stack leaks nA once IREF has arrived.
+    dict set sizes mk_w 0.5
+    dict set sizes mk_l 10.0
+    dict set sizes mk_ng 1
+    dict set sizes mcg_w 40.0
+    dict set sizes mcg_l 8.0
+    dict set sizes mcg_ng 8
+    dict set sizes mct_w 20.0
+    dict set sizes mct_l 4.0
+    dict set sizes mct_ng 4
     return $sizes
 }
 

@@ -1,0 +1,9 @@
+* nested stage
+.include cells.spice
+xdut in out
++ vdd 0 vcell
+.control
+tran 10n 2u
+write case.raw
+.endc
+.end

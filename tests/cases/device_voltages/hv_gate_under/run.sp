@@ -1,0 +1,8 @@
+* thick-oxide gate at 3.2 V
+.include cells.spice
+xdut in out vdd 0 vcell
+.control
+tran 10n 2u
+write case.raw
+.endc
+.end

@@ -1,0 +1,8 @@
+* thin-oxide gate at 1.6 V
+.include cells.spice
+xdut in out vdd 0 vcell
+.control
+tran 10n 2u
+write case.raw
+.endc
+.end

@@ -1,0 +1,6 @@
+* one thick-oxide device with a drain load
+.subckt vcell IN OUT VDD VSS
+XM1 x IN VSS VSS sg13_hv_nmos w=1u l=0.6u
+RL OUT x 100
+XD1 IN VSS dantenna l=0.78u w=0.78u
+.ends vcell
