@@ -1,7 +1,7 @@
 # Device voltage check
 
 namespace eval ::voltages {
-    # set the limits and their sections of the SG13G2 Process Specification
+    # limits and their sections
     # figure         kind  limit  unit  section
     variable limits {
         lv_max_v       max   1.65   V     2.1
@@ -62,7 +62,7 @@ proc ::voltages::statements {path {title 0}} {
     return $result
 }
 
-# split a statement into names and parameters
+# split a statement
 proc ::voltages::split_statement {text} {
     regsub -all {\s*=\s*} $text = text
     set names {}
@@ -139,7 +139,7 @@ proc ::voltages::globals {path {title 0}} {
     return $result
 }
 
-# read the subcircuits of the cells file
+# read the subcircuits
 proc ::voltages::read_cells {path} {
     set cells {}
     set current ""
@@ -171,7 +171,7 @@ proc ::voltages::read_cells {path} {
     return $cells
 }
 
-# expand a subcircuit into its MOS devices
+# expand a subcircuit
 # Nets map to ground, to a global, to the parent's net through a port, or
 # else to a node of this instance named by its path in lower case.
 proc ::voltages::expand {path cells cell prefix nets depth devicesName} {
@@ -239,7 +239,7 @@ proc ::voltages::expand {path cells cell prefix nets depth devicesName} {
     }
 }
 
-# open a raw file and read its header
+# open a raw file
 proc ::voltages::raw_header {path} {
     if {![file isfile $path] || ![file readable $path]} {
         fail "raw file '$path' is missing or cannot be read"
@@ -255,7 +255,7 @@ proc ::voltages::raw_header {path} {
     return $header
 }
 
-# read the header lines up to the data
+# read the header
 proc ::voltages::read_header {path channel} {
     set names {}
     set flags {}
@@ -302,7 +302,7 @@ proc ::voltages::read_header {path channel} {
         format [expr {$format eq "Binary" ? "binary" : "ASCII"}] offset [tell $channel]
 }
 
-# index the node voltages of a raw file
+# index the node voltages
 proc ::voltages::node_index {header} {
     set index {}
     set number -1
@@ -319,7 +319,7 @@ proc ::voltages::node_index {header} {
     return $index
 }
 
-# check the size of a binary raw file
+# check the binary size
 proc ::voltages::check_binary {header} {
     set path [dict get $header path]
     set size [expr {[dict get $header variables] * 8}]
@@ -338,7 +338,7 @@ proc ::voltages::check_binary {header} {
     }
 }
 
-# read the tokens of an ASCII raw file into points
+# read an ASCII raw file
 proc ::voltages::ascii_points {header} {
     set path [dict get $header path]
     set channel [dict get $header channel]
@@ -373,7 +373,7 @@ proc ::voltages::ascii_points {header} {
     return $result
 }
 
-# find the peak of every node pair over the record
+# find every pair's peak
 # Ground is taken as one more variable of value 0, so that every pair is a
 # plain difference of two list entries.
 proc ::voltages::peaks {header pairs} {
@@ -569,7 +569,7 @@ proc ::voltages::main {arguments} {
     close [dict get $header channel]
     say "device_voltages: [dict get $header points] points read in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
 
-    # pick the worst device of each voltage figure
+    # pick the worst devices
     foreach {figure group} {lv_max_v lv hv_gate_max_v hv_gate hv_vds_max_v hv_vds} {
         set worst {}
         foreach device $devices wanted $device_pairs {
@@ -591,7 +591,7 @@ proc ::voltages::main {arguments} {
         report $figure $peak "worst $path $label [format %.4f $peak] V [moment $header $time]"
     }
 
-    # pick the shortest device of each thick-oxide model
+    # pick the shortest devices
     foreach {figure model} {hvn_l_min_um sg13_hv_nmos hvp_l_min_um sg13_hv_pmos} {
         set least {}
         foreach device $devices {

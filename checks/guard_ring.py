@@ -43,7 +43,7 @@ def read_layout(path):
     return layout
 
 
-# flatten one layer of the cell and its own subcells
+# flatten one layer
 def flat(layout, cell, layer):
     index = layout.find_layer(*layer)
     if index is None:
@@ -56,7 +56,7 @@ def hull(polygon):
     return db.Region(db.Polygon(list(polygon.each_point_hull())))
 
 
-# find where a ring without a hole is open
+# locate a gap
 # Active of the ring that lost its implant or sits in a well marks the gap, and otherwise
 # the gap is the part that a closing of the shapes adds.
 def locate_gap(shapes, outline):
@@ -83,7 +83,7 @@ def check_cell(layout, path, name):
     say("guard ring: %s: %d active polygons, %d ptap polygons, %d contacts"
         % (name, active.count(), ptap.count(), contacts.count()))
 
-    # keep the closed rings that carry contacts
+    # keep contacted closed rings
     closed = [polygon for polygon in ptap.each() if polygon.holes() > 0]
     tied = [polygon for polygon in closed if not contacts.interacting(db.Region(polygon)).is_empty()]
     if closed and not tied:
@@ -91,7 +91,7 @@ def check_cell(layout, path, name):
         raise CheckFailed("guard ring: %s: the closed ptap ring at %s carries no contacts"
                           % (name, microns(largest.bbox(), dbu)))
 
-    # tell a ring with a gap from a missing ring
+    # tell a gap from none
     # Ring shapes are the ptap polygons on the edge of the cell's active area, and they count
     # as an open ring when their active reaches around everything else.
     if not tied:
@@ -111,7 +111,7 @@ def check_cell(layout, path, name):
     ring = max(tied, key=lambda polygon: hull(polygon).area())
     say("guard ring: %s: closed ptap ring at %s" % (name, microns(ring.bbox(), dbu)))
 
-    # every other active area must sit in the ring's hole
+    # check the enclosed areas
     others = active - db.Region(ring)
     outside = sorted((polygon.bbox() for polygon in (others - hull(ring)).each()),
                      key=lambda box: (box.left, box.bottom))

@@ -80,7 +80,7 @@ Findings
      - ``checks/device_voltages.tcl``, the post script of the dc, powerup and
        biasoff benches, with ``tests/device_voltages.test`` (3.4 V and 3.2 V
        on an hv gate, 1.7 V and 1.6 V on an lv gate, and a kit hv and lv
-       device in an ngspice run whose peaks are known by hand). The rows
+       device in an ngspice run whose peaks follow from its sources). The rows
        ``dc_*``, ``powerup_*`` and ``biasoff_*`` hold the figures.
    * - R5 Fault rows that sign-off never matches
      - A fault whose target row is still pending is reported as

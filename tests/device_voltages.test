@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] common.tcl]
 set ::script [file join $::root checks device_voltages.tcl]
 set ::cases [file join $::tests cases device_voltages]
 
-# run the check as the sign-off run does, returning exit code, figures, text lines and stderr
+# run the check
 proc run_check {arguments {folder ""}} {
     set errors [file join $::root build test device_voltages.stderr]
     file mkdir [file dirname $errors]
@@ -52,7 +52,7 @@ proc check_case {name {raw case.raw}} {
     return $result
 }
 
-# read a figure and whether its text line says over
+# read a figure
 proc verdict {result figure} {
     lassign $result code figures lines
     if {$code != 0} {return "exit $code"}
@@ -62,7 +62,7 @@ proc verdict {result figure} {
     list [dict get $figures $figure] [expr {[string match "*over the limit*" $text] ? "over" : "within"}]
 }
 
-# read the worst device, pair and time of a figure
+# read the worst device
 proc worst {result figure} {
     lassign $result code figures lines
     if {![dict exists $lines $figure]} {return "no text line for $figure"}
@@ -75,7 +75,7 @@ proc worst {result figure} {
     string trim "$path $label $time"
 }
 
-# convert an ASCII raw file to the binary form
+# convert to binary
 proc binary_raw {source target} {
     set channel [open $source]
     set text [read $channel]
@@ -94,7 +94,7 @@ proc binary_raw {source target} {
     close $channel
 }
 
-# copy a case into a scratch folder
+# copy a case
 proc scratch_case {name from} {
     set folder [scratch device_voltages/$name]
     foreach file {run.sp cells.spice case.raw} {
@@ -103,7 +103,7 @@ proc scratch_case {name from} {
     return $folder
 }
 
-# check each limit with a case just past it and one within
+# check each limit
 foreach {name figure expected} {
     hv_gate_over hv_gate_max_v {3.4000 over}
     hv_gate_under hv_gate_max_v {3.2000 within}

@@ -6,7 +6,7 @@ if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /opt/pdk}
 set python python3
 if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {set python $::env(PYTHON_EXE)}
 
-# run the check, and keep its exit code and its last line
+# run the check
 proc guard_ring {gds args} {
     set status [catch {exec $::python [file join $::root checks guard_ring.py] $gds {*}$args 2>@1} output options]
     set code 0

@@ -25,7 +25,7 @@ def draw(layout, cell, layer, shape):
     cell.shapes(layout.layer(*LAYERS[layer])).insert(shape)
 
 
-# draw a ring as layout/common.py does, with a cut of the Activ where asked
+# draw a ring
 def ring(layout, cell, hole, width=WIDTH, gap=None, contacts=True):
     x1, y1, x2, y2 = hole
     active = db.Region(box(x1 - width, y1 - width, x2 + width, y2 + width)) - db.Region(box(*hole))
@@ -39,36 +39,29 @@ def ring(layout, cell, hole, width=WIDTH, gap=None, contacts=True):
     if not contacts:
         return
 
-    # cut contacts along each side, clear of the gap
+    # cut the contacts
     cuts = db.Region()
     for y in (y1 - width, y2):
-        cuts += row(x1 - width + 0.1, y + 0.42, x2 + width - 0.1)
+        cuts += cut_line(x1 - width + 0.1, y + 0.42, x2 + width - 0.1, True)
     for x in (x1 - width, x2):
-        cuts += column(x + 0.42, y1 + 0.1, y2 - 0.1)
+        cuts += cut_line(y1 + 0.1, x + 0.42, y2 - 0.1, False)
     if gap is not None:
         cuts -= cuts.interacting(db.Region(box(*gap).enlarged(nm(0.2), nm(0.2))))
     draw(layout, cell, "Cont", cuts)
 
 
-def row(x1, y, x2):
+# cut a line of contacts
+def cut_line(start, fixed, end, along_x):
     cuts = db.Region()
-    x = x1
-    while x + 0.16 <= x2:
+    position = start
+    while position + 0.16 <= end:
+        x, y = (position, fixed) if along_x else (fixed, position)
         cuts.insert(box(x, y, x + 0.16, y + 0.16))
-        x += 0.36
+        position += 0.36
     return cuts
 
 
-def column(x, y1, y2):
-    cuts = db.Region()
-    y = y1
-    while y + 0.16 <= y2:
-        cuts.insert(box(x, y, x + 0.16, y + 0.16))
-        y += 0.36
-    return cuts
-
-
-# fill the op-amp with an nmos, a pmos in its well and a body tie strip
+# fill the op-amp
 def devices(layout, cell, tie=True):
     nmos = layout.create_cell("case_nmos")
     draw(layout, nmos, "Activ", box(0.0, 0.0, 4.0, 2.0))
@@ -82,15 +75,15 @@ def devices(layout, cell, tie=True):
     draw(layout, pmos, "GatPoly", box(1.8, -0.2, 2.2, 2.2))
     cell.insert(db.CellInstArray(pmos.cell_index(), db.Trans(nm(10.0), nm(6.0))))
 
-    # place an nmos one grid step inside the hole
+    # place the inner nmos
     draw(layout, cell, "Activ", box(16.0, 0.005, 18.0, 2.0))
     if tie:
         draw(layout, cell, "Activ", box(2.0, 9.0, 8.0, 9.5))
         draw(layout, cell, "pSD", box(1.9, 8.9, 8.1, 9.6))
-        draw(layout, cell, "Cont", row(2.1, 9.17, 7.9))
+        draw(layout, cell, "Cont", cut_line(2.1, 9.17, 7.9, True))
 
 
-# wrap the op-amp in a top cell with a ring of its own
+# wrap in a top cell
 def case(name, folder, opamp_ring=True, tie=True, extra=None, gap=None, contacts=True, well=False,
          opamp_name="bocamp_opamp"):
     layout = db.Layout()
