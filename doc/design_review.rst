@@ -81,7 +81,9 @@ Findings
        biasoff benches, with ``tests/device_voltages.test`` (3.4 V and 3.2 V
        on an hv gate, 1.7 V and 1.6 V on an lv gate, and a kit hv and lv
        device in an ngspice run whose peaks follow from its sources). The rows
-       ``dc_*``, ``powerup_*`` and ``biasoff_*`` hold the figures.
+       ``dc_*``, ``powerup_*`` and ``biasoff_*`` hold the figures. The
+       two-tone bench and the switches are not built yet, so the check does
+       not run under drive yet (``driver:spec:imd3*``).
    * - R5 Fault rows that sign-off never matches
      - A fault whose target row is still pending is reported as
        ``driver:faults:NAME``. The locked pending list held only
@@ -266,11 +268,12 @@ Findings
        PB is 3.401 V and the IREF node 0 V, so XMN1 has 3.40 V from gate to
        drain, and a PMOS output device of the op-amp has 3.31 V.
      - high
-     - The check confirmed both cases: 3.367 V from gate to source on an M2
+     - The check confirmed both cases: 3.367 V from gate to RFOUT on an M2
        finger at 1.0 µs of the extracted power-up run at fast_cold, and
        3.401 V on XMN1 with IREF absent on the schematic. A stack of three
        diode-connected sg13_hv_nmos devices (XMK1 to XMK3, 0.5/10 µm) now
-       pulls PB about 0.57 V under VDD while IREF is absent, and the trickle
+       pulls PB about 0.57 V under VDD while IREF is absent (schematic
+       operating points at fast_cold), and the trickle
        that the PB mirrors carry holds VCG near 0.5 V and VTOP near 1.0 V.
        Two sg13_hv_pmos gate capacitors from VDD (XMCG on VCG, XMCT on VTOP)
        lift both nodes during the supply ramp, before the trickle can charge
