@@ -41,4 +41,18 @@ test make-table-missing {a missing table is rebuilt, and only its own device's} 
     list [regexp -all -line {lut build -dev (\S+)} $output -> device] $device [string match "*Nothing to be done*" $again]
 } -result {1 sg13_hv_pmos 1}
 
+# fault patches against the sources as they stand
+test make-fault-patches {every planted fault applies without fuzz} -body {
+    cd $::root
+    set refused {}
+    set patches [lsort [glob -directory tests/faults *.patch]]
+    foreach patch $patches {
+        puts "  patch --dry-run $patch"
+        if {[catch {exec patch -p1 --dry-run -F0 -s < $patch 2>@1} output]} {
+            lappend refused "$patch: [string trim $output]"
+        }
+    }
+    list [llength $patches] $refused
+} -match glob -result {[1-9]* {}}
+
 cleanupTests
