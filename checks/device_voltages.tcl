@@ -376,7 +376,7 @@ proc ::voltages::ascii_points {header} {
 # find every pair's peak
 # Ground is taken as one more variable of value 0, so that every pair is a
 # plain difference of two list entries.
-proc ::voltages::peaks {header pairs} {
+proc ::voltages::peaks {header pairs {span {}}} {
     set path [dict get $header path]
     set channel [dict get $header channel]
     set variables [dict get $header variables]
@@ -393,6 +393,7 @@ proc ::voltages::peaks {header pairs} {
     }
 
     set point 0
+    set inside 0
     try {
         for {set point 0} {$point < $points} {incr point} {
             if {[dict get $header format] eq "binary"} {
@@ -406,6 +407,8 @@ proc ::voltages::peaks {header pairs} {
             }
             lappend values 0.0
             set time [lindex $values 0]
+            if {[llength $span] == 2 && ($time < [lindex $span 0] || $time > [lindex $span 1])} continue
+            incr inside
             set k 0
             foreach {first second} $pairs {
                 set value [expr {abs([lindex $values $first] - [lindex $values $second])}]
@@ -421,10 +424,26 @@ proc ::voltages::peaks {header pairs} {
     } on error {message} {
         fail "raw file '$path' holds a value at point $point that is not a finite number ($message)"
     }
+    if {$inside == 0} {fail "raw file '$path' holds no point in the span from [lindex $span 0] to [lindex $span 1] s"}
     foreach peak $peaks {
         if {$peak == Inf} {fail "raw file '$path' holds an infinite voltage"}
     }
     return [list $peaks $times]
+}
+
+# read a time span
+proc ::voltages::read_span {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "span file '$path' is missing or cannot be read"
+    }
+    set channel [open $path]
+    set words [regexp -all -inline {\S+} [read $channel]]
+    close $channel
+    lassign $words from to
+    if {[llength $words] != 2 || ![string is double -strict $from] || ![string is double -strict $to] || $from >= $to} {
+        fail "span file '$path' holds '[join $words]', not a start and a later end in seconds"
+    }
+    return [list $from $to]
 }
 
 # describe a moment of the record
@@ -461,13 +480,15 @@ proc ::voltages::main {arguments} {
 
     # take the arguments
     set folder ""
-    if {[lindex $arguments 0] eq "-dir"} {
-        if {[llength $arguments] < 2} {fail "-dir needs a folder"}
-        set folder [lindex $arguments 1]
+    set span_file ""
+    while {[lindex $arguments 0] in {-dir -span}} {
+        set option [lindex $arguments 0]
+        if {[llength $arguments] < 2} {fail "$option needs a value"}
+        if {$option eq "-dir"} {set folder [lindex $arguments 1]} else {set span_file [lindex $arguments 1]}
         set arguments [lrange $arguments 2 end]
     }
     if {[llength $arguments] != 2} {
-        fail "usage: tclsh checks/device_voltages.tcl ?-dir FOLDER? INSTANCE RAWFILE"
+        fail "usage: tclsh checks/device_voltages.tcl ?-dir FOLDER? ?-span FILE? INSTANCE RAWFILE"
     }
     lassign $arguments instance raw
     if {$folder eq ""} {
@@ -478,6 +499,13 @@ proc ::voltages::main {arguments} {
     }
     if {![file isdirectory $folder] || ![file readable $folder]} {
         fail "run folder '$folder' is missing or cannot be read"
+    }
+
+    # read the time span
+    set span {}
+    if {$span_file ne ""} {
+        set span [read_span [file join $folder $span_file]]
+        say [format "device_voltages: only from %.4f to %.4f ns" [expr {[lindex $span 0] * 1e9}] [expr {[lindex $span 1] * 1e9}]]
     }
 
     # read the netlists
@@ -565,7 +593,7 @@ proc ::voltages::main {arguments} {
     say "device_voltages: reading [dict get $header points] points of [dict get $header variables] vectors ([dict get $header format]) from [dict get $header path] for [dict size $pair_number] node pairs"
 
     # find the peaks
-    lassign [peaks $header $pair_list] peaks times
+    lassign [peaks $header $pair_list $span] peaks times
     close [dict get $header channel]
     say "device_voltages: [dict get $header points] points read in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
 

@@ -205,6 +205,42 @@ foreach {name raw pattern} {
     } -result {1 0 1 1}
 }
 
+# limit the check to a time span
+proc span_case {name text} {
+    set folder [scratch_case $name order_last]
+    if {$text ne "absent"} {
+        set channel [open [file join $folder span.txt] w]
+        puts $channel $text
+        close $channel
+    }
+    run_check [list -dir $folder -span span.txt xdut case.raw]
+}
+
+test device_voltages-span-inside {a span around the middle point leaves out the worse last point} -body {
+    set result [span_case span_inside "5e-7 1.5e-6"]
+    lassign $result code figures lines message
+    puts "  span_inside: exit $code, [join [lmap {figure value} $figures {list $figure $value}] {, }] $message"
+    list $code [verdict $result hv_gate_max_v] [worst $result hv_gate_max_v]
+} -result {0 {2.0000 within} {xdut.XA g-s 1}}
+
+test device_voltages-span-whole {a span around every point gives the figures of the whole record} -body {
+    set result [span_case span_whole "0 2e-6"]
+    list [lindex $result 0] [verdict $result hv_gate_max_v] [worst $result hv_gate_max_v]
+} -result {0 {2.5000 within} {xdut.XB g-s 2}}
+
+foreach {name text pattern} {
+    span_empty "2.5e-6 3e-6" {*holds no point in the span from 2.5e-6 to 3e-6 s}
+    span_reversed "1.5e-6 5e-7" {*span file '*span.txt' holds '1.5e-6 5e-7', not a start and a later end*}
+    span_garbled "5e-7" {*span file '*span.txt' holds '5e-7', not a start and a later end*}
+    span_missing absent {*span file '*span.txt' is missing or cannot be read}
+} {
+    test device_voltages-fail-$name "$name stops the check with its message" -body {
+        lassign [span_case $name $text] code figures lines message
+        puts "  $name: exit $code, $message"
+        list $code [dict size $figures] [string match $pattern $message]
+    } -result {1 0 1}
+}
+
 test device_voltages-fail-no-cells {a run folder without cells.spice stops the check} -body {
     set folder [scratch_case no_cells hv_gate_over]
     file delete [file join $folder cells.spice]
