@@ -69,9 +69,17 @@ test:
 signoff:
 	signoff run signoff/driver.toml
 
-# tests, then the whole sign-off even when a test failed
+# the tests and the whole sign-off side by side, since each takes many minutes
+# The tests write to build/tests.log, which is printed when both have ended. A
+# failed sign-off fails the target, and so does a failed test.
 check: all
-	status=0; tclsh tests/run.tcl || status=$$?; signoff run signoff/driver.toml || exit 1; exit $$status
+	@tclsh tests/run.tcl > build/tests.log 2>&1 & tests=$$!; \
+	echo "check: the tests run beside sign-off and write build/tests.log"; \
+	signoff run signoff/driver.toml; verdict=$$?; \
+	wait $$tests; status=$$?; \
+	echo "check: the tests' output (build/tests.log)"; cat build/tests.log; \
+	if [ $$verdict -ne 0 ]; then echo "check: signoff exited $$verdict"; exit 1; fi; \
+	exit $$status
 
 clean:
 	rm -rf build

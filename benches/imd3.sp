@@ -1,7 +1,6 @@
 bocamp_driver two-tone bench
 
 * matched stage between 50 ohm ports, two tones of equal amplitude behind 50 ohm
-.options klu
 VDD vdd 0 {vdd}
 IREF vdd iref 100u
 xdut rfin rfout vbo voa iref vdd 0 bocamp_driver
@@ -27,18 +26,27 @@ set amp_high = "$&amp_high"
 set wr_singlescale
 set wr_vecnames
 
+* Each record is resampled onto the 20 ps grid from 100 ns by a cubic through the
+* nearest time points. linearize alone interpolates linearly, and a time point
+* midway between grid points then takes 0.065 dB off a 1.95 GHz tone.
+set polydegree = 3
+
 * run each level for 100 ns of settling and a 200 ns record
 alter @vt1[sin] = [ 0 $amp_low 1.945e9 ]
 alter @vt2[sin] = [ 0 $amp_low 1.955e9 ]
 tran 20p 300n 100n
+set tranplot = $curplot
 linearize v(p2)
+let p2 = interpolate({$tranplot}.v(p2))
 wrdata imd3_low.txt v(p2)
 
 alter @vt1[sin] = [ 0 $amp_high 1.945e9 ]
 alter @vt2[sin] = [ 0 $amp_high 1.955e9 ]
 tran 20p 300n 100n
 write imd3.raw
+set tranplot = $curplot
 linearize v(p2)
+let p2 = interpolate({$tranplot}.v(p2))
 wrdata imd3_high.txt v(p2)
 * end two-tone measure
 .endc

@@ -1,23 +1,29 @@
 bocamp_driver power-sweep bench
 
 * matched stage between 50 ohm ports, one tone at 1.95 GHz stepping up behind 50 ohm
-.options klu
 VDD vdd 0 {vdd}
 IREF vdd iref 100u
 xdut rfin rfout vbo voa iref vdd 0 bocamp_driver
 xfix p1 p2 rfin rfout vbo voa vdd 0 bocamp_fixture
 RL p2 0 50
 
-* staircase of 50 carrier periods a step, each reached by a 0.5 ns ramp
+* staircase of 50 carrier periods a step
 * The first step warms up. The others give 0, 6, 10, 12, 13.5, 15, 16.5 and 18 dBm at the
-* small-signal gain, as amplitudes relative to the 0 dBm drive.
-.param step = 25.641026n ramp = 0.5n
-VENV env 0 pwl(0 1 {2*step} 1 {2*step+ramp} 1.99526 {3*step} 1.99526 {3*step+ramp} 3.16228
-+ {4*step} 3.16228 {4*step+ramp} 3.98107 {5*step} 3.98107 {5*step+ramp} 4.73151
-+ {6*step} 4.73151 {6*step+ramp} 5.62341 {7*step} 5.62341 {7*step+ramp} 6.68344
-+ {8*step} 6.68344 {8*step+ramp} 7.94328)
-VSCALE scale 0 dc 0
-BS s0 0 V = v(scale) * v(env) * sin(2 * pi * 1.95e9 * time)
+* small-signal gain. One sine gives the first two steps, and at each later step one more sine
+* starts that adds the rise in amplitude. Each starts at a whole number of carrier periods, so
+* all are in phase. These are linear sources, since a behavioural product of the envelope and
+* the carrier made the sparse solver about four times slower a time point at fast_cold.
+* ESCALE scales the sum to the 0 dBm drive, which the AC run sets.
+.param step = 25.641026n
+VST0 t0 0 dc 0 sin(0 1 1.95e9 0)
+VST2 t2 t0 dc 0 sin(0 {pow(10, 6/20) - 1} 1.95e9 {2*step})
+VST3 t3 t2 dc 0 sin(0 {pow(10, 10/20) - pow(10, 6/20)} 1.95e9 {3*step})
+VST4 t4 t3 dc 0 sin(0 {pow(10, 12/20) - pow(10, 10/20)} 1.95e9 {4*step})
+VST5 t5 t4 dc 0 sin(0 {pow(10, 13.5/20) - pow(10, 12/20)} 1.95e9 {5*step})
+VST6 t6 t5 dc 0 sin(0 {pow(10, 15/20) - pow(10, 13.5/20)} 1.95e9 {6*step})
+VST7 t7 t6 dc 0 sin(0 {pow(10, 16.5/20) - pow(10, 15/20)} 1.95e9 {7*step})
+VST8 t8 t7 dc 0 sin(0 {pow(10, 18/20) - pow(10, 16.5/20)} 1.95e9 {8*step})
+ESCALE s0 0 t8 0 0
 VAC s s0 dc 0 ac 1
 RS s p1 50
 
@@ -37,10 +43,16 @@ set wr_vecnames
 wrdata p1db_ac.txt v(s) v(p2)
 
 * run the staircase on a grid of 32 points a period, recording from the second step
-alter vscale dc = $amp
+* Each record is resampled onto that grid by a cubic through the nearest time points,
+* since linearize alone interpolates linearly and takes up to 0.04 dB off the carrier.
+set polydegree = 3
+alter @escale[gain] = $amp
 tran 16.025641p 230.769231n 25.641026n 16.025641p
 write p1db.raw
+set tranplot = $curplot
 linearize v(s) v(p2)
+let s = interpolate({$tranplot}.v(s))
+let p2 = interpolate({$tranplot}.v(p2))
 wrdata p1db_tran.txt v(s) v(p2)
 * end power-sweep measure
 .endc

@@ -15,6 +15,10 @@ namespace eval ::spectrum {
     variable carrier 1.95e9
     variable compression_db 1.0
 
+    # The output of a step is taken as settled when the two halves of its
+    # window differ by no more than this.
+    variable settle_db 0.05
+
     # A DFT bin is taken as coherent when the record holds a whole number of
     # cycles to within this many cycles.
     variable cycle_tolerance 1e-3
@@ -248,6 +252,7 @@ proc ::spectrum::small_signal_gain {path} {
 proc ::spectrum::p1db {step_seconds window_seconds tran_path ac_path} {
     variable carrier
     variable compression_db
+    variable settle_db
     variable load_ohm
     set gain [small_signal_gain $ac_path]
     figure gain_ss_db $gain
@@ -284,6 +289,16 @@ proc ::spectrum::p1db {step_seconds window_seconds tran_path ac_path} {
         set late [amplitude [lrange $window_source $half end] $step $carrier]
         if {$early <= 0 || abs(20.0 * log10($late / $early)) > 0.01} {
             fail [format "step %d: the drive changes within its window (%.4g V, then %.4g V)" [expr {$number + 1}] $early $late]
+        }
+        set early [amplitude [lrange $window_output 0 $half-1] $step $carrier]
+        set late [amplitude [lrange $window_output $half end] $step $carrier]
+        if {$early <= 0 || $late <= 0} {
+            fail [format "step %d: the output holds no line at %.6g Hz" [expr {$number + 1}] $carrier]
+        }
+        set moving [expr {20.0 * log10($late / $early)}]
+        if {abs($moving) > $settle_db} {
+            fail [format "step %d: the output moves by %.3f dB within its window, more than %.2f dB, so it has not settled" \
+                [expr {$number + 1}] $moving $settle_db]
         }
         set drive [available_dbm [amplitude $window_source $step $carrier]]
         if {$drive < $previous + 0.1} {

@@ -43,8 +43,9 @@ Findings
        budget subtracts the 0.29 V drop of the output inductor.
      - ``tests/lut.test: lut-vsb-*`` (table against a direct operating point at
        Vsb = 1 V) and ``tests/driver.test: driver-vx-*`` (predicted Vx against
-       the dc bench within 50 mV). The P1dB margin at slow_hot waits for the
-       op1db row and its bench.
+       the dc bench within 50 mV). The p1db bench gives an OP1dB of
+       11.23 dBm at slow_hot after rc extraction, 3.2 dB over the op1db row
+       (``signoff sim`` of the p1db bench on the commit that adds it).
    * - R2 Command order and missing tables
      - The five commands built only the sg13_lv_nmos tables, so ``opamp`` and
        ``driver`` stopped on missing sg13_hv tables. The two commands also
@@ -81,9 +82,11 @@ Findings
        biasoff benches, with ``tests/device_voltages.test`` (3.4 V and 3.2 V
        on an hv gate, 1.7 V and 1.6 V on an lv gate, and a kit hv and lv
        device in an ngspice run whose peaks follow from its sources). The rows
-       ``dc_*``, ``powerup_*`` and ``biasoff_*`` hold the figures. The
-       two-tone bench and the switches are not built yet, so the check does
-       not run under drive yet (``driver:spec:imd3*``).
+       ``dc_*``, ``powerup_*``, ``biasoff_*`` and ``imd3_*`` hold the
+       figures, the last under two tones at 1.5 dB above 0 dBm each. At the
+       first step past the compression point of the p1db bench the figures
+       are reported and not held, since no drive limit is stated. The
+       switches are not built yet.
    * - R5 Fault rows that sign-off never matches
      - A fault whose target row is still pending is reported as
        ``driver:faults:NAME``. The locked pending list held only
@@ -243,7 +246,12 @@ Findings
      - An ``asym_db`` of −2 dB meets a lone maximum of 0.5 dB.
      - low
      - The post script must print the magnitude of the difference.
-     - ``review:asym_sign``
+     - ``checks/spectrum.tcl`` prints ``asym_db`` as the magnitude, and
+       ``tests/spectrum.test: spectrum-imd3-lower-worse`` and
+       ``spectrum-imd3-upper-worse`` give 2 dB for a lower and for an upper
+       product 2 dB above the other. The hand checks
+       ``spectrum-hand-imd3-lower-tone`` and ``-upper-tone`` do the same
+       through the two-tone bench on a cubic two-port.
    * - R20 Loop probe that misses the path through the core
      - With the op-amp in the cell, a probe at the inverting input leaves a
        second path closed: VBO, RFIN, M1, X, M2's gate capacitance, VCG, the

@@ -686,6 +686,19 @@ review, finding E7).
        series source and one with a 1 A shunt current into VOA, from 1 kHz to
        10 GHz. ``benches/loop.tcl`` combines them by Tian's method.
      - ``pm_deg``, ``ugf_mhz``
+   * - imd3
+     - Two tones of equal amplitude at 1.945 and 1.955 GHz, at two levels
+       1.5 dB below and above 0 dBm of output per tone at the small-signal
+       gain, each a 300 ns transient of which the last 200 ns are recorded
+     - ``imd3_dbc``, ``asym_db``, ``lower_dbc``, ``upper_dbc``,
+       ``oip3_dbm``, each level's tone and products, and the device voltages
+   * - p1db
+     - One tone at 1.95 GHz stepping up in a staircase of 50 carrier periods
+       a step: a warm-up step and eight steps at 0, 6, 10, 12, 13.5, 15, 16.5
+       and 18 dBm of output at the small-signal gain
+     - ``op1db_dbm``, ``ip1db_dbm``, ``gain_ss_db``,
+       ``gain_first_step_db``, and the device voltages at the first step past
+       the compression point
    * - bodies
      - The sp bench, run by ``benches/bodies.tcl`` on the extracted netlist as
        it is and on a copy with each floating rppd body's capacitance moved
@@ -700,6 +713,88 @@ comments (``* begin dc measure`` and ``* end dc measure``, for example), and
 voltages and currents. Every figure must come out at its known value, and a
 probe swapped for a neighbouring node must move its figure off it.
 ``tests/irefstep.test`` does the same for the IREF step bench.
+
+The two large-signal benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both benches start from an AC run at 1.95 GHz that gives the small-signal
+transducer gain between the 50 Ω ports, and derive their source amplitudes
+from it. They print the gain and each amplitude in the run's log.
+
+The two-tone bench places its tones at 389 and 391 times 5 MHz and the
+third-order products at 387 and 393 times 5 MHz, so that a 200 ns record holds
+a whole number of cycles of each. Each level runs 100 ns of settling and
+records from 100 to 300 ns. The power-sweep bench holds each step for 50
+periods of the carrier, starts each step at a zero crossing of the carrier,
+and records from the second step on a grid of 32 points a period.
+
+ngspice places its time points where its step control puts them, so each bench
+resamples its record onto the uniform grid with ``linearize`` and then replaces
+each vector with ngspice's ``interpolate`` at ``polydegree`` 3, a cubic through
+the nearest time points. ``linearize`` alone interpolates linearly, and a time
+point midway between two grid points of 20 ps takes 0.065 dB off a 1.95 GHz
+tone. In the hand check below this moved the interpolated IMD3 of the strong
+cubic 0.23 dB away from its closed form.
+
+``checks/spectrum.tcl`` is the post script of both. It reads the tables that
+the bench writes with ``wrdata``, refuses a grid that is not uniform to 0.1 %
+of its step, and takes each line from a single DFT bin of a rectangular window.
+It refuses a record that does not hold a whole number of cycles of a line to
+within 0.001 cycles, because a rectangular window leaks otherwise.
+
+- ``imd3`` measures each level's tones and products in dBm into 50 Ω, and the
+  products in dBc against the mean of the two tones. The two levels must
+  bracket 0 dBm per tone and lie between 0.5 and 6 dB apart. The script
+  interpolates each product's dBc linearly in the tone level at 0 dBm per
+  tone, prints the worse of the two as ``imd3_dbc``, the magnitude of their
+  difference as ``asym_db`` and the output intercept as
+  ``oip3_dbm`` = 0 − ``imd3_dbc``/2.
+- ``p1db`` takes the last 20 periods of each step as its window. The drive is
+  the available power of the source, and the compression is the small-signal
+  gain less the step's gain. The script refuses a drive that changes by more
+  than 0.01 dB between the two halves of a window or that does not rise from
+  step to step, and an output that moves by more than 0.05 dB between the two
+  halves of a window, since the stage has then not settled. It interpolates
+  the output (``op1db_dbm``) and the drive (``ip1db_dbm``) linearly in the
+  compression at 1 dB, and fails a staircase whose first step is already
+  compressed by 1 dB or whose last step is not. It writes the span of the
+  first step past the compression point to ``p1db_drive.txt``.
+
+The script exits 1 with a message that starts ``spectrum:`` on a missing,
+garbled or short table, so that signoff voids the run. You can run it on a
+kept run folder with ``tclsh checks/spectrum.tcl imd3 -dir FOLDER
+imd3_low.txt imd3_high.txt``.
+
+``tests/spectrum.test`` checks the script on records of known lines and on
+both benches with the cell and its fixture replaced by a behavioural source
+a1·x + a3·x³ between the 50 Ω ports, in the test's copy of the deck only. For
+that two-port the tones, the products, the interpolated IMD3, the asymmetry,
+OIP3 and the 1 dB compression point follow in closed form, and the benches
+must agree within 0.2 dB. Patches in ``tests/cases/spectrum/``, applied to a
+copy, plant a record shifted by 10 ns (refused, and with the coherence check
+removed as well it misses the closed form), swapped product frequencies, a
+power computed without its factor of 2 and a record resampled by
+``linearize`` alone, and each must fail the hand check. The pick of the
+worse product is tested with each product the larger in turn.
+
+The benches run with ngspice's default sparse solver. With ``.options klu``
+the first 10 ns of the extracted power-sweep run at slow_hot took 9.6 Newton
+iterations a time point against 2.9 and 31 s against 17 s, and the extracted
+two-tone run at tt gave an IMD3 of −47.0 dBc against −46.4 dBc with the sparse
+solver. The upper level of that run with the sparse solver at a relative
+tolerance of 1e-4 in place of 1e-3 moved each product by less than 0.03 dB.
+With the time step cut from 20 ps to 10 ps and to 5 ps, both tones of that
+level rose by 0.05 and 0.06 to 0.07 dB, and each product's dBc by at most
+0.05 dB, so the 20 ps step reads IMD3 about 0.1 dB pessimistic.
+
+The power-sweep bench builds its staircase from linear sine sources, one that
+starts at the first step and one more that starts at each later step with the
+rise in amplitude, all in phase and scaled by one controlled source. A
+behavioural source that multiplied an envelope by the carrier gave the same
+figures, but made each time point of the extracted run at fast_cold about
+four times slower with the sparse solver.
+These runs were made on the extracted cell of the commit that adds the two
+benches.
 
 The bodies bench stands in for a limit of the extraction. Magic extracts the
 body of every rppd as a net of its own that holds only coupling capacitance,
@@ -721,9 +816,15 @@ script on three-pole loops of +60° and −18°, on rising phases either side of
 0°, on two crossings in both orders and on an RC loop whose return ratio at
 1 Mrad/s is 4 − 2j in closed form.
 
-The dc, powerup and biasoff benches write every node with ngspice's
-``write``, and ``checks/device_voltages.tcl`` runs after each of them as
-their post script. It reads the netlist of the DUT instance (``xdut``) from
+The dc, powerup, biasoff, imd3 and p1db benches write every node with
+ngspice's ``write``, and ``checks/device_voltages.tcl`` runs after each of
+them as their post script. On the two-tone bench it reads the record of the
+upper level, 1.5 dB above 0 dBm per tone, and its rows ``imd3_lv``,
+``imd3_hv_gate`` and ``imd3_hv_drain`` are held at every corner. On the
+power-sweep bench it reads only the first step past the compression point
+(``-span p1db_drive.txt``), and its figures are reported and not held: no
+drive limit is stated, and M1 can pass the thin-oxide limit when it is driven
+further (``miss:overdrive_m1_vdg``). It reads the netlist of the DUT instance (``xdut``) from
 the run folder, expands it down to the MOS devices and prints these figures:
 
 .. list-table::
@@ -760,6 +861,9 @@ time. It exits 1, which voids the run, when a node of a device is missing
 from the waveform, when a netlist line cannot be parsed or names an unknown
 device, or when the waveform is garbled. You can run it on a kept run
 folder with ``tclsh checks/device_voltages.tcl -dir FOLDER xdut powerup.raw``.
+With ``-span FILE`` it reads only the points between the two times, in
+seconds, that the file holds, and it fails when the file is missing or
+garbled or when no point lies in the span.
 
 With IREF absent, a weak stack of three diode-connected sg13_hv_nmos devices
 (XMK1 to XMK3) pulls PB about 0.5 V under VDD, so that no mirror gate carries
@@ -779,9 +883,12 @@ You run sign-off from the top of the repository with::
 
     make check
 
-which builds the tables, the cells and the layouts, runs the tests and then
-``signoff run signoff/driver.toml``. The configuration includes the locked
-limits in ``signoff/driver.limits.toml``, lists the cells and the eight
+which builds the tables, the cells and the layouts, and then runs the tests
+and ``signoff run signoff/driver.toml`` side by side. The tests write
+``build/tests.log``, which is printed after sign-off has ended, so the
+verdict line stands above the tests' output. The target fails when sign-off
+fails or a test fails. The configuration includes the locked
+limits in ``signoff/driver.limits.toml``, lists the cells and the ten
 testbenches, and adds rows of its own. It also compares every committed view in
 ``cells`` with the one rebuilt in ``build/cells``, and lists the planted faults
 of ``tests/faults``. Every cell is extracted with wire resistance

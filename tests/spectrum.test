@@ -59,8 +59,8 @@ proc two_tone_table {path tone_dbm lower_dbc upper_dbc {points 10001}} {
 
 # staircase record of known drive and output, 32 points a period
 # Each step is given as drive in dBm and output in dBm. The second half of the
-# last step's window can be given another drive.
-proc staircase_table {path steps {late_db 0}} {
+# last step's window can be given another drive, or another output.
+proc staircase_table {path steps {late_db 0} {late_output_db 0}} {
     set pi [expr {acos(-1)}]
     set step [expr {1.0 / (1.95e9 * 32)}]
     set rows {}
@@ -74,9 +74,13 @@ proc staircase_table {path steps {late_db 0}} {
         for {set point 0} {$point < 1600} {incr point} {
             set time [expr {$index * $step}]
             set scale 1.0
-            if {[incr number] > ($count * 1600 - 320)} {set scale [expr {pow(10, $late_db / 20.0)}]}
+            set output_scale 1.0
+            if {[incr number] > ($count * 1600 - 320)} {
+                set scale [expr {pow(10, $late_db / 20.0)}]
+                set output_scale [expr {pow(10, $late_output_db / 20.0)}]
+            }
             lappend rows [list $time [expr {$scale * $source * sin(2 * $pi * 1.95e9 * $time)}] \
-                [expr {$load * sin(2 * $pi * 1.95e9 * $time + 0.5)}]]
+                [expr {$output_scale * $load * sin(2 * $pi * 1.95e9 * $time + 0.5)}]]
             incr index
         }
     }
@@ -220,9 +224,9 @@ test spectrum-imd3-one-table {one level is refused} -body {
 } -result {1 1}
 
 # power-sweep figures from known steps
-proc sweep_case {name steps gain {late_db 0}} {
+proc sweep_case {name steps gain {late_db 0} {late_output_db 0}} {
     set folder [scratch spectrum/$name]
-    staircase_table [file join $folder tran.txt] $steps $late_db
+    staircase_table [file join $folder tran.txt] $steps $late_db $late_output_db
     ac_table [file join $folder ac.txt] $gain
     set result [run_script $::script [list p1db -dir $folder 25.641026e-9 10.25641e-9 tran.txt ac.txt]]
     lassign $result code figures message
@@ -254,6 +258,19 @@ foreach {name steps gain late pattern} {
     test spectrum-p1db-$name "a staircase that is $name is refused" -body {
         lassign [sweep_case $name $steps $gain $late] code figures message
         list $code [dict exists $figures op1db_dbm] [string match $pattern $message]
+    } -result {1 0 1}
+}
+
+test spectrum-p1db-settled {an output that moves by 0.04 dB within the last window counts as settled} -body {
+    lassign [sweep_case settled {{-20 -10} {-10 -0.5} {-5 4} {0 8}} 10 0 0.04] code figures
+    list $code [near $figures op1db_dbm 4 1e-3]
+} -result {0 ok}
+
+foreach late {0.06 -0.06} {
+    test spectrum-p1db-unsettled-$late "an output that moves by $late dB within the last window is refused" -body {
+        lassign [sweep_case unsettled$late {{-20 -10} {-10 -0.5} {-5 4} {0 8}} 10 0 $late] code figures message
+        list $code [dict exists $figures op1db_dbm] \
+            [string match "*step 4: the output moves by $late* dB within its window, more than 0.05 dB, so it has not settled" $message]
     } -result {1 0 1}
 }
 
@@ -303,7 +320,7 @@ proc hand_deck {folder bench a3 {edits {}}} {
         "BCUBIC p2 0 V = $::a1 * v(p1) + ($a3) * v(p1) * v(p1) * v(p1)"]
     foreach line [lrange $lines 1 end] {
         set word [string tolower [lindex [regexp -inline {^\S*} $line] 0]]
-        if {$word in {vdd iref xdut xfix .nodeset .options}} {
+        if {$word in {vdd iref xdut xfix .nodeset}} {
             lappend dropped $word
             continue
         }
@@ -312,7 +329,7 @@ proc hand_deck {folder bench a3 {edits {}}} {
         }
         lappend kept $line
     }
-    if {[lsort $dropped] ne {.nodeset .options iref vdd xdut xfix}} {
+    if {[lsort $dropped] ne {.nodeset iref vdd xdut xfix}} {
         error "bench $bench has these cell lines: [lsort $dropped]"
     }
     set run [file join $folder run]
@@ -442,6 +459,10 @@ test spectrum-planted-record-shifted {a record that starts 10 ns late is refused
 test spectrum-planted-leaking {a record that starts 10 ns late, with the coherence guard removed, misses the closed form} -body {
     expr {[llength [hand_imd3 leaking $::strong 0 {record_shifted.patch guard_removed.patch}]] > 0}
 } -result 1
+
+test spectrum-planted-linear-grid {records resampled by linearize alone miss the closed form of the strong cubic} -body {
+    hand_imd3 linear_grid $::strong 0 linear_grid.patch
+} -match glob -result {*imd3_dbc*}
 
 test spectrum-planted-products-swapped {swapped product frequencies fail the hand check of unequal tones} -body {
     expr {[llength [hand_imd3 products_swapped $::strong 2 products_swapped.patch]] > 0}

@@ -18,11 +18,12 @@ From the top of the repository, you build the tables, cells and layouts with
 
     make
 
-and you run the tests followed by `signoff run signoff/driver.toml` with
+and you run the tests and `signoff run signoff/driver.toml` side by side with
 
     make check
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on the pending list `signoff/pending`. `.ci/run` installs what it needs and runs `make check`.
+The tests write `build/tests.log`, which is printed after sign-off has ended.
+Only SIGNOFF PASS, the last line that `signoff run` prints, is signed off. SIGNOFF OPEN means that every item that failed is on the pending list `signoff/pending`. `.ci/run` installs what it needs and runs `make check`.
 
 ## Commands
 
@@ -56,7 +57,7 @@ The op-amp's output VOA is a pin that the bench fixture joins to VBO outside the
 | `cells/` | generated netlists, symbols, params files, match and predicted figures |
 | `layout/` | KLayout layout generators |
 | `benches/` | ngspice testbenches and their shared fixture |
-| `checks/` | the project's own guard-ring and device-voltage checks |
+| `checks/` | the project's own guard-ring and device-voltage checks, and the spectrum measurement of the two-tone and power-sweep benches |
 | `signoff/` | sign-off configuration, locked limits and pending list |
 | `doc/` | user guide and design review |
 | `tests/` | test runner, own test cases, fixtures and fault patches |
