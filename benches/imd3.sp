@@ -1,6 +1,10 @@
 bocamp_driver two-tone bench
 
 * matched stage between 50 ohm ports, two tones of equal amplitude behind 50 ohm
+* a 1e12 ohm shunt from every node to ground keeps the sparse solver's pivots away
+* from zero: without it, some node orders of the extracted netlist made each time
+* point about four times slower at fast_cold
+.options rshunt=1e12
 VDD vdd 0 {vdd}
 IREF vdd iref 100u
 xdut rfin rfout vbo voa iref vdd 0 bocamp_driver

@@ -1,6 +1,10 @@
 bocamp_driver power-sweep bench
 
 * matched stage between 50 ohm ports, one tone at 1.95 GHz stepping up behind 50 ohm
+* a 1e12 ohm shunt from every node to ground keeps the sparse solver's pivots away
+* from zero: without it, some node orders of the extracted netlist made each time
+* point about four times slower at fast_cold
+.options rshunt=1e12
 VDD vdd 0 {vdd}
 IREF vdd iref 100u
 xdut rfin rfout vbo voa iref vdd 0 bocamp_driver
@@ -12,7 +16,7 @@ RL p2 0 50
 * small-signal gain. One sine gives the first two steps, and at each later step one more sine
 * starts that adds the rise in amplitude. Each starts at a whole number of carrier periods, so
 * all are in phase. These are linear sources, since a behavioural product of the envelope and
-* the carrier made the sparse solver about four times slower a time point at fast_cold.
+* the carrier made each time point about three times slower at fast_cold.
 * ESCALE scales the sum to the 0 dBm drive, which the AC run sets.
 .param step = 25.641026n
 VST0 t0 0 dc 0 sin(0 1 1.95e9 0)

@@ -787,12 +787,18 @@ With the time step cut from 20 ps to 10 ps and to 5 ps, both tones of that
 level rose by 0.05 and 0.06 to 0.07 dB, and each product's dBc by at most
 0.05 dB, so the 20 ps step reads IMD3 about 0.1 dB pessimistic.
 
-The power-sweep bench builds its staircase from linear sine sources, one that
-starts at the first step and one more that starts at each later step with the
-rise in amplitude, all in phase and scaled by one controlled source. A
-behavioural source that multiplied an envelope by the carrier gave the same
-figures, but made each time point of the extracted run at fast_cold about
-four times slower with the sparse solver.
+Both benches set ``.options rshunt=1e12``, a 1 TΩ resistor from every node to
+ground, which adds at most a few pA to any node of the cell. Magic names the
+pieces of the extracted nets differently from run to run, and with some of
+these node orders the sparse solver took about four times as long for each
+Newton iteration at fast_cold, with the same number of iterations: 126 s
+against 32 s with the shunt for the first 20 ns of one two-tone run, which
+would have taken the bench past its 30 minutes. The power-sweep bench also
+builds its staircase from linear sine sources, one that starts at the first
+step and one more that starts at each later step with the rise in amplitude,
+all in phase and scaled by one controlled source. A behavioural source that
+multiplied an envelope by the carrier took 139 s for the first 20 ns of the
+fast_cold run against 40 s for a plain sine on the same netlist.
 These runs were made on the extracted cell of the commit that adds the two
 benches.
 
