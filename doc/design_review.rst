@@ -45,7 +45,7 @@ Findings
        Vsb = 1 V) and ``tests/driver.test: driver-vx-*`` (predicted Vx against
        the dc bench within 50 mV). The p1db bench gives an OP1dB of
        11.23 dBm at slow_hot after rc extraction, 3.2 dB over the op1db row
-       (``signoff sim`` of the p1db bench on the commit that adds it).
+       (clean-clone CI run of commit d04db1b).
    * - R2 Command order and missing tables
      - The five commands built only the sg13_lv_nmos tables, so ``opamp`` and
        ``driver`` stopped on missing sg13_hv tables. The two commands also
@@ -184,9 +184,15 @@ Findings
        lvs 4 s, pex 3 s, spec 36 s with 40 dc samples, faults 54 s). The
        stage times add up to 119 s because signoff runs its checks side by
        side on the machine's cores, so they overlap. A run of drc, lvs, pex
-       and spec alone on 6 cores reported 88 s of stage time in 74 s. The
-       transient benches that the finding is about are not written yet, so
-       ``review:ci_time`` stands.
+       and spec alone on 6 cores reported 88 s of stage time in 74 s. With
+       both transient benches, the clean-clone CI run of commit d04db1b took
+       1069 s on 8 cores, SIGNOFF PASS: spec 673 s, faults 227 s, drc 10 s,
+       lvs 3 s, pex 18 s, and the tests 429 s beside sign-off. One extracted
+       two-tone run of two levels took 638 to 654 s a corner and one
+       power-sweep staircase 349 to 358 s, far more than the 27 s of the bare
+       core, because the extracted cell holds 417 PSP devices and its wire
+       network. Each bench runs with the sparse solver and a 1 TΩ shunt on
+       every node (user guide, section "The two large-signal benches").
    * - R14 Current spread out of reach by area
      - The replica pair gives σ/mean of 3.0 % over 40 samples at N = 20 and
        2.4 % at four times the area, against the 2 % stretch row.

@@ -937,7 +937,9 @@ The dc and irefstep benches take M1's drain current (``im1_ma``) from a 0 V
 probe in the feed of the output inductor, because a device probe cannot name
 M1 in the extracted netlist.
 
-A whole run takes minutes. The report is written to
+In the clean-clone CI run of commit d04db1b on 8 cores, the spec check took
+673 s and the faults 227 s, and the longest runs were the two-tone bench's at
+about 11 minutes a corner. The report is written to
 ``build/signoff/driver/report.json``, and the last line of the output gives the
 verdict.
 
