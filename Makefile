@@ -69,9 +69,7 @@ test:
 signoff:
 	signoff run signoff/driver.toml
 
-# the tests and the whole sign-off side by side, since each takes many minutes
-# The tests write to build/tests.log, which is printed when both have ended. A
-# failed sign-off fails the target, and so does a failed test.
+# the tests beside the whole sign-off, since each takes many minutes
 check: all
 	@tclsh tests/run.tcl > build/tests.log 2>&1 & tests=$$!; \
 	echo "check: the tests run beside sign-off and write build/tests.log"; \

@@ -11,13 +11,9 @@ xdut rfin rfout vbo voa iref vdd 0 bocamp_driver
 xfix p1 p2 rfin rfout vbo voa vdd 0 bocamp_fixture
 RL p2 0 50
 
-* staircase of 50 carrier periods a step
-* The first step warms up. The others give 0, 6, 10, 12, 13.5, 15, 16.5 and 18 dBm at the
-* small-signal gain. One sine gives the first two steps, and at each later step one more sine
-* starts that adds the rise in amplitude. Each starts at a whole number of carrier periods, so
-* all are in phase. These are linear sources, since a behavioural product of the envelope and
-* the carrier made each time point about three times slower at fast_cold.
-* ESCALE scales the sum to the 0 dBm drive, which the AC run sets.
+* staircase of 50 carrier periods a step: a warm-up, then 0 to 18 dBm at the small-signal gain
+* Each later step adds one in-phase sine for its rise, and ESCALE scales the sum to the 0 dBm
+* drive. An envelope times the carrier in one behavioural source ran three times slower at fast_cold.
 .param step = 25.641026n
 VST0 t0 0 dc 0 sin(0 1 1.95e9 0)
 VST2 t2 t0 dc 0 sin(0 {pow(10, 6/20) - 1} 1.95e9 {2*step})

@@ -15,12 +15,12 @@ namespace eval ::spectrum {
     variable carrier 1.95e9
     variable compression_db 1.0
 
-    # The output of a step is taken as settled when the two halves of its
-    # window differ by no more than this.
+    # limits between the two halves of a step's window, and from step to step
+    variable drive_hold_db 0.01
     variable settle_db 0.05
+    variable drive_rise_db 0.1
 
-    # A DFT bin is taken as coherent when the record holds a whole number of
-    # cycles to within this many cycles.
+    # coherence tolerance of a DFT bin, in cycles
     variable cycle_tolerance 1e-3
 }
 
@@ -38,8 +38,7 @@ proc ::spectrum::figure {name value} {
 }
 
 # read a wrdata table
-# The first line names the columns. A complex vector fills two columns of the
-# same name, real part first.
+# A complex vector fills two columns of the same name, real part first.
 proc ::spectrum::read_table {path wanted} {
     if {![file isfile $path] || ![file readable $path]} {
         fail "table '$path' is missing or cannot be read"
@@ -140,6 +139,15 @@ proc ::spectrum::available_dbm {amplitude} {
 proc ::spectrum::worse {lower upper} {
     if {$upper > $lower} {return [list upper $upper]}
     return [list lower $lower]
+}
+
+# change of a line from the first half of a record to the second, in dB
+proc ::spectrum::drift_db {samples step frequency} {
+    set half [expr {[llength $samples] / 2}]
+    set early [amplitude [lrange $samples 0 $half-1] $step $frequency]
+    set late [amplitude [lrange $samples $half end] $step $frequency]
+    if {$early <= 0 || $late <= 0} {return Inf}
+    expr {20.0 * log10($late / $early)}
 }
 
 # interpolate between two points
@@ -250,10 +258,7 @@ proc ::spectrum::small_signal_gain {path} {
 
 # power-sweep figures
 proc ::spectrum::p1db {step_seconds window_seconds tran_path ac_path} {
-    variable carrier
-    variable compression_db
-    variable settle_db
-    variable load_ohm
+    foreach name {carrier compression_db drive_hold_db settle_db drive_rise_db load_ohm} {variable $name}
     set gain [small_signal_gain $ac_path]
     figure gain_ss_db $gain
 
@@ -283,25 +288,19 @@ proc ::spectrum::p1db {step_seconds window_seconds tran_path ac_path} {
         set window_source [lrange $source $first $last]
         set window_output [lrange $output $first $last]
 
-        # check the drive holds through the window
-        set half [expr {$per_window / 2}]
-        set early [amplitude [lrange $window_source 0 $half-1] $step $carrier]
-        set late [amplitude [lrange $window_source $half end] $step $carrier]
-        if {$early <= 0 || abs(20.0 * log10($late / $early)) > 0.01} {
-            fail [format "step %d: the drive changes within its window (%.4g V, then %.4g V)" [expr {$number + 1}] $early $late]
+        # check the drive holds and the output has settled
+        set changing [drift_db $window_source $step $carrier]
+        if {abs($changing) > $drive_hold_db} {
+            fail [format "step %d: the drive changes by %.3f dB within its window, more than %.2f dB" \
+                [expr {$number + 1}] $changing $drive_hold_db]
         }
-        set early [amplitude [lrange $window_output 0 $half-1] $step $carrier]
-        set late [amplitude [lrange $window_output $half end] $step $carrier]
-        if {$early <= 0 || $late <= 0} {
-            fail [format "step %d: the output holds no line at %.6g Hz" [expr {$number + 1}] $carrier]
-        }
-        set moving [expr {20.0 * log10($late / $early)}]
+        set moving [drift_db $window_output $step $carrier]
         if {abs($moving) > $settle_db} {
             fail [format "step %d: the output moves by %.3f dB within its window, more than %.2f dB, so it has not settled" \
                 [expr {$number + 1}] $moving $settle_db]
         }
         set drive [available_dbm [amplitude $window_source $step $carrier]]
-        if {$drive < $previous + 0.1} {
+        if {$drive < $previous + $drive_rise_db} {
             fail [format "step %d: the drive of %.3f dBm does not rise from %.3f dBm" [expr {$number + 1}] $drive $previous]
         }
         set previous $drive

@@ -752,7 +752,7 @@ within 0.001 cycles, because a rectangular window leaks otherwise.
 - ``p1db`` takes the last 20 periods of each step as its window. The drive is
   the available power of the source, and the compression is the small-signal
   gain less the step's gain. The script refuses a drive that changes by more
-  than 0.01 dB between the two halves of a window or that does not rise from
+  than 0.01 dB between the two halves of a window or that does not rise by 0.1 dB from
   step to step, and an output that moves by more than 0.05 dB between the two
   halves of a window, since the stage has then not settled. It interpolates
   the output (``op1db_dbm``) and the drive (``ip1db_dbm``) linearly in the

@@ -117,6 +117,22 @@ test spectrum-amplitude-leaking {a record of 9990 points is refused at 1.945 GHz
     list [catch {::spectrum::amplitude $samples 20e-12 1.945e9} message] $message
 } -result {1 {a record of 9990 points at 2e-11 s holds 388.6110 cycles of 1.945e+09 Hz, not a whole number}}
 
+# the coherence and grid tolerances, either side
+test spectrum-amplitude-cycles-near {a record 0.0005 cycles off a whole number is taken, and 0.0015 cycles off is refused} -body {
+    set samples [lrepeat 10000 0.0]
+    set inside [expr {20e-12 * 389.0005 / 389.0}]
+    set outside [expr {20e-12 * 389.0015 / 389.0}]
+    list [catch {::spectrum::amplitude $samples $inside 1.945e9}] \
+        [catch {::spectrum::amplitude $samples $outside 1.945e9} message] [string match "*389.0015 cycles*not a whole number" $message]
+} -result {0 1 1}
+
+test spectrum-grid-near {a gap 0.05 % off the step is taken, and 0.15 % off is refused} -body {
+    set inside {0.0 1.0 2.0005 3.0 4.0}
+    set outside {0.0 1.0 2.0015 3.0 4.0}
+    list [::spectrum::uniform_step near $inside] [catch {::spectrum::uniform_step near $outside} message] \
+        [string match "*not on a uniform grid*" $message]
+} -result {1.0 1 1}
+
 test spectrum-dbm {0.31623 V peak is 0 dBm into 50 ohm and 0.63246 V open-circuit is 0 dBm available} -body {
     list [format %.4f [::spectrum::dbm 0.316228 50]] [format %.4f [::spectrum::dbm 1.0 50]] \
         [format %.4f [::spectrum::available_dbm 0.632456]] [::spectrum::dbm 0.0 50]
@@ -199,13 +215,31 @@ foreach {name low high pattern} {
     below {-3 -40 -40} {-0.5 -38 -38} {*give -3.000 and -0.500 dBm per tone, which do not bracket 0.0 dBm}
     above {0.5 -40 -40} {3 -38 -38} {*give 0.500 and 3.000 dBm per tone, which do not bracket 0.0 dBm}
     close {-0.2 -40 -40} {0.2 -38 -38} {*too close to interpolate}
+    close_just {-0.22 -40 -40} {0.23 -38 -38} {*too close to interpolate}
     apart {-4 -40 -40} {3 -38 -38} {*more than 6 dB apart}
+    apart_just {-3.05 -40 -40} {3 -38 -38} {*more than 6 dB apart}
+    below_just {-1 -40 -40} {-0.01 -38 -38} {*which do not bracket 0.0 dBm}
+    above_just {0.01 -40 -40} {1 -38 -38} {*which do not bracket 0.0 dBm}
 } {
     test spectrum-imd3-$name "levels $name 0 dBm are refused" -body {
         lassign [two_tone_case $name $low $high] code figures message
         list $code [dict exists $figures imd3_dbc] [string match $pattern $message]
     } -result {1 0 1}
 }
+
+test spectrum-imd3-near-limits {levels 0.55 dB apart, 5.95 dB apart or 0.01 dB either side of 0 dBm are accepted} -body {
+    set result {}
+    foreach {name low high} {
+        narrow {-0.27 -40 -40} {0.28 -38 -38}
+        wide {-2.95 -40 -40} {3 -38 -38}
+        lower_near {-0.01 -40 -40} {1 -38 -38}
+        upper_near {-1 -40 -40} {0.01 -38 -38}
+    } {
+        lassign [two_tone_case $name $low $high] code figures
+        lappend result $code [dict exists $figures imd3_dbc]
+    }
+    set result
+} -result {0 1 0 1 0 1 0 1}
 
 test spectrum-imd3-leaking-record {a two-tone record of 9991 points is refused} -body {
     set folder [scratch spectrum/leaking]
@@ -252,7 +286,11 @@ foreach {name steps gain late pattern} {
     compressed_first {{-20 -11.5} {-10 -2} {0 7}} 10 0 {*the first step is already 1.500 dB compressed}
     never {{-20 -10} {-10 0} {0 9.5}} 10 0 {*the last step reaches 9.500 dBm with 0.500 dB of compression, short of 1.0 dB}
     falling {{-20 -10} {-22 -12} {0 9}} 10 0 {*step 2: the drive of -22.000 dBm does not rise from -20.000 dBm}
-    changing {{-20 -10} {-10 0} {0 8}} 10 0.5 {*step 3: the drive changes within its window*}
+    changing {{-20 -10} {-10 0} {0 8}} 10 0.5 {*step 3: the drive changes by 0.500 dB within its window, more than 0.01 dB}
+    changing_just {{-20 -10} {-10 0} {0 8}} 10 0.012 {*step 3: the drive changes by 0.012 dB within its window, more than 0.01 dB}
+    changing_down {{-20 -10} {-10 0} {0 8}} 10 -0.012 {*step 3: the drive changes by -0.012 dB within its window, more than 0.01 dB}
+    rising_slowly {{-20 -10} {-19.95 -9.95} {0 9}} 10 0 {*step 2: the drive of -19.950 dBm does not rise from -20.000 dBm}
+    compressed_just {{-20 -11.01} {-10 -2} {0 7}} 10 0 {*the first step is already 1.010 dB compressed}
     two_steps {{-20 -10} {-10 -1}} 10 0 {*holds 2 steps of 25.641026e-9 s, and three at least are needed}
 } {
     test spectrum-p1db-$name "a staircase that is $name is refused" -body {
@@ -260,6 +298,11 @@ foreach {name steps gain late pattern} {
         list $code [dict exists $figures op1db_dbm] [string match $pattern $message]
     } -result {1 0 1}
 }
+
+test spectrum-p1db-near-limits {a drive that changes by 0.008 dB in its window, rises by 0.15 dB and starts 0.99 dB compressed is accepted} -body {
+    lassign [sweep_case near_limits {{-20 -10.99} {-19.85 -11} {-10 -2}} 10 0.008] code figures
+    list $code [near $figures op1db_dbm -10.99 0.01]
+} -result {0 ok}
 
 test spectrum-p1db-settled {an output that moves by 0.04 dB within the last window counts as settled} -body {
     lassign [sweep_case settled {{-20 -10} {-10 -0.5} {-5 4} {0 8}} 10 0 0.04] code figures
@@ -307,9 +350,7 @@ proc bench_copy {name patches} {
 }
 
 # the bench deck with the cubic in place of the cell and its fixture
-# The bench keeps its title, stimulus and control block. A bench line that
-# names the cell, its supply or its fixture is left out, and each such line
-# must be there.
+# Each line that names the cell, its supply or its fixture must be there.
 proc hand_deck {folder bench a3 {edits {}}} {
     set channel [open [file join $folder benches $bench.sp]]
     set lines [split [read $channel] \n]
@@ -373,9 +414,7 @@ proc cubic_p1db {a3} {
 }
 
 # hand check of the two-tone bench
-# Returns what disagrees with the closed form by more than 0.2 dB, or the
-# script's refusal. Controlled sources in the copy's stimulus put the lower
-# tone split_db above the upper one.
+# Returns what misses the closed form by more than 0.2 dB, or the refusal.
 proc hand_imd3 {name a3 split_db patches} {
     set folder [bench_copy $name $patches]
     set edits {}
