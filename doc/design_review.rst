@@ -567,6 +567,12 @@ Findings
        reserve.
      - The own row ``irefstep_overshoot`` (4.18 % at slow_hot in the run
        listed below)
+   * - E10 Supply current under drive
+     - A single-tone study of the extracted cell (commit 2519649) drew
+       25.2 mA at fast_cold at 0.8 dB of compression.
+     - low
+     - The guide says ``idd_ma`` is read at rest.
+     - No bench reads it under drive
 
 Figures after RC extraction
 ---------------------------

@@ -660,7 +660,9 @@ review, finding E7).
    * - dc
      - Operating point
      - ``idd_ma``, ``im1_ma``, ``vx``, ``vcg``, ``vbo``, and the device
-       voltages
+       voltages. ``idd_ma`` is the supply current at rest, with no RF drive.
+       Under drive the current rises, and near the compression point at
+       fast_cold it passes 25 mA (design review, finding E10).
    * - biasoff
      - Operating point with IREF absent
      - ``idd_off_ma``, the bias nodes (``pb_off_v``, ``vcg_off_v``,
