@@ -18,6 +18,10 @@ RL p2 0 50
 .nodeset v(vbo)=0.75 v(voa)=0.75
 
 .control
+* check the operating point against the rails
+op
+write imd3_op.raw
+
 * begin two-tone measure
 * set the tone amplitudes for 1.5 dB below and above 0 dBm per tone at the small-signal gain
 ac lin 1 1.95e9 1.95e9

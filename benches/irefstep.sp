@@ -16,6 +16,10 @@ RP1 p1 0 50
 RP2 p2 0 50
 
 .control
+* check the operating point against the rails
+op
+write irefstep_op.raw
+
 tran 2n 4u
 let step_time = 1u
 let end_time = 4u

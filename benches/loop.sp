@@ -23,6 +23,10 @@ IPRB 0 voab dc 0 ac 1
 .nodeset v(vbo)=0.75 v(voa)=0.75 v(vbob)=0.75 v(voab)=0.75
 
 .control
+* check the operating point against the rails
+op
+write loop_op.raw
+
 * Sweep past the bias inductor's resonance with the gate near 1.3 GHz.
 ac dec 40 1e3 10e9
 let vxr = real(v(voa))

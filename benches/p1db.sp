@@ -31,6 +31,10 @@ RS s p1 50
 .nodeset v(vbo)=0.75 v(voa)=0.75
 
 .control
+* check the operating point against the rails
+op
+write p1db_op.raw
+
 * begin power-sweep measure
 * set the 0 dBm drive from the small-signal gain
 ac lin 1 1.95e9 1.95e9

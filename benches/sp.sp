@@ -20,6 +20,10 @@ IIN 0 rfinb dc 0 ac 1
 .nodeset v(vbo)=0.75 v(voa)=0.75 v(vbob)=0.75 v(voab)=0.75
 
 .control
+* check the operating point against the rails
+op
+write sp_op.raw
+
 * least gain in the band
 sp lin 101 1.8e9 2.3e9
 let s21db = db(S_2_1)

@@ -12,6 +12,10 @@ RP2 p2 0 50
 IZ 0 rfin dc 0 ac 1
 
 .control
+* check the operating point against the rails
+op
+write zbias_op.raw
+
 * begin impedance measure
 ac lin 1 10e6 10e6
 let z10m_ohm = mag(v(rfin))

@@ -13,7 +13,8 @@ E4 come from simulations of the built core after RC extraction, and their
 figures are listed under "Figures after RC extraction". Finding E5 came from
 the layout generator's current check, E6 from a fault drawn at review and E7
 from a CI run. E8 and E9 come from a review of the cell as landed at commit
-2f53d21.
+2f53d21. E10 comes from a single-tone study and E11 from the project's CI
+run of commit 947c35c.
 
 The table gives each finding with its failing case and the test or run that
 covers it. Where that test or run is not written yet, the finding stands in
@@ -573,6 +574,22 @@ Findings
      - low
      - The guide says ``idd_ma`` is read at rest.
      - No bench reads it under drive
+   * - E11 False operating point
+     - In the project's CI run of commit 947c35c, one mismatch sample of the
+       dc bench read −619 mA for ``idd_ma``, and ``iq_spread`` read 20.7. The
+       same commit passed on this machine, and that run's folders were not
+       kept, so its node voltages were not read. ``studies/op_order.tcl`` then
+       reran the 43 dc runs of a sign-off run of the same layout on 20
+       shuffled line orders of the extracted netlist. Newton from the bias
+       guess settled on a false point in 5 of the 860 runs, with VBO at
+       −35.2 to −36.0 V, 238 to 241 mA and xdut.x2_nz near −1e16 V.
+     - high
+     - Every sign-off simulation skips the first Newton solve
+       (``noopiter``), which gave the true point in all 860 runs of the same
+       study. ``checks/rails.tcl`` fails every bench but powerup and bodies
+       on a node more than 0.1 V outside 0 to VDD at its operating point.
+     - ``tests/rails.test``, and the rails check after every run of those
+       benches
 
 Figures after RC extraction
 ---------------------------

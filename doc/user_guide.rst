@@ -552,7 +552,7 @@ within 35 Ω. For ``-pm 80`` it ends with::
 
     bocsize opamp: no design holds 80.0 deg over the gatebias load with the gate-bias impedance under 35 ohm at 10 MHz; the best margin found is 66.3 deg (greatest bounds, MIM x0.99, gm2 x0.9 at slow_hot), with gm2 8.0 mS, GBW 90 MHz, Cc 1.73 pF, Rz 1501 ohm and zbias 34.5 ohm (decks and logs of this run in …/build/opamp/run-PID)
 
- The figures come from a
+The figures come from a
 small-signal model of the op-amp built from the tables, with the mirror pole,
 the Miller branch and the preset's load network. Its margin is read like the
 loop bench's, at the last unity crossing of the unwrapped phase.
@@ -715,6 +715,44 @@ comments (``* begin dc measure`` and ``* end dc measure``, for example), and
 voltages and currents. Every figure must come out at its known value, and a
 probe swapped for a neighbouring node must move its figure off it.
 ``tests/irefstep.test`` does the same for the IREF step bench.
+
+Operating points
+~~~~~~~~~~~~~~~~
+
+Every sign-off simulation runs with ngspice's ``noopiter`` option, set in the
+``[spice]`` table of ``signoff/driver.toml``. It skips the first Newton solve
+of each operating point and starts with gmin stepping. Magic names and orders
+the pieces of the extracted nets differently from run to run, and with some of
+these orders a Newton solve from the bias-node guess alone settles on a false
+point: VBO near −36 V, about 240 mA from the supply and other nodes up to
+1e16 V. One such sample gave the specification's supply-current row a figure
+of −619 mA (design review, finding E11).
+
+A false point can also land inside the limits, so ``checks/rails.tcl`` checks
+each bench's operating point against the rails. At DC no MOS device,
+resistor or inductor moves current uphill, and IREF feeds a diode-connected
+device, so every node of a true point lies between ground and VDD. The check reads the first point of a raw file and
+fails the run, with exit code 1, when any node lies more than 0.1 V outside 0
+to VDD. It names the node that lies furthest out. The OSDI branch currents,
+which the raw file lists as voltages named ``#flow(...)``, are left out. It also
+fails when the file is missing, garbled or truncated, when it holds no VDD
+node or when VDD is at 0 V. You can run it on a kept run folder with ``tclsh
+checks/rails.tcl -dir FOLDER dc.raw`` (``-supply NODE`` names another rail).
+
+The dc and biasoff benches check the raw file that they write for the device
+voltages. The sp, zbias, loop, irefstep, imd3 and p1db benches run ``op``
+ahead of their analysis and write it to ``NAME_op.raw`` for the check. The
+analysis then solves its own operating point on the same netlist with the same
+options, and the check reads the separate one. The powerup bench starts with
+VDD at 0 V, and the bodies bench runs decks of its own, so neither is checked.
+``tests/rails.test`` checks each rail just inside and just past the margin, the
+furthest and the lowest and highest nodes with each of two nodes the larger in
+turn, the first point of a transient record and every refused input.
+
+``studies/op_order.tcl`` reruns the 43 dc runs of a sign-off run on shuffled
+line orders of their extracted netlist, with and without ``noopiter``, and
+counts the points that fail the rails check. See the design review, finding
+E11, for its figures.
 
 The two large-signal benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -101,53 +101,6 @@ proc tran_deck {corner scale level settle} {
     append text "set wr_singlescale\noption numdgt=8\nwrdata wave.txt $probes\n.endc\n.end\n"
 }
 
-# run decks side by side
-# Each run is a tclsh of its own that calls ::bocsize::ngspice, so every run
-# keeps the package's kit set-up and its single thread.
-proc run_all {jobs} {
-    global workers
-    set ::queue $jobs
-    set ::running 0
-    set ::failures {}
-    set ::finished 0
-    set ::total [llength $jobs]
-    while {[llength $::queue] > 0 || $::running > 0} {
-        while {$::running < $workers && [llength $::queue] > 0} {
-            start [lindex $::queue 0]
-            set ::queue [lrange $::queue 1 end]
-        }
-        vwait ::running
-    }
-    if {[llength $::failures] > 0} {
-        ::bocsize::fail "[llength $::failures] runs failed:\n[join $::failures \n]"
-    }
-}
-
-proc start {job} {
-    lassign $job label folder name deck
-    file delete -force $folder
-    set script [join [list [list lappend auto_path [file normalize lib]] {package require bocsize} \
-        [list ::bocsize::ngspice $folder $name $deck]] \n]
-    set channel [open |[list [info nameofexecutable] << $script 2>@1] r]
-    fconfigure $channel -blocking 0
-    set ::output($channel) ""
-    fileevent $channel readable [list finish $channel $label [clock seconds]]
-    incr ::running
-}
-
-proc finish {channel label begun} {
-    append ::output($channel) [read $channel]
-    if {![eof $channel]} return
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel}]} {
-        lappend ::failures "$label: [string trim $::output($channel)]"
-    }
-    unset ::output($channel)
-    incr ::finished
-    say [format "  %d of %d done: %s (%d s)" $::finished $::total $label [expr {[clock seconds] - $begun}]]
-    incr ::running -1
-}
-
 # printed figures
 proc figures {path} {
     set result {}
@@ -321,7 +274,7 @@ foreach corner $corners {
         lappend jobs [list "$corner XMP2 x[format %.2f $scale] operating point" [folder $corner $scale dc] dc [dc_deck $corner $scale]]
     }
 }
-run_all $jobs
+::bocsize::run_decks $jobs $workers
 
 # read the sweep
 set results {}
@@ -344,8 +297,8 @@ foreach corner $corners {
         incr count
         set level [expr {[lindex $levels end] + 2.0 * $count}]
         say "  $corner: gain not yet 1 dB down, adding [format %+.2f $level] dBm"
-        run_all [list [list [label $corner 1.0 $level] [folder $corner 1.0 [format level%+.2f $level]] tran \
-            [tran_deck $corner 1.0 $level $settle_periods]]]
+        ::bocsize::run_decks [list [list [label $corner 1.0 $level] [folder $corner 1.0 [format level%+.2f $level]] tran \
+            [tran_deck $corner 1.0 $level $settle_periods]]] $workers
         set result [analyse [file join [folder $corner 1.0 [format level%+.2f $level]] wave.txt]]
         lappend points $level [expr {[dict get $result pout] - $level}]
     }
@@ -383,7 +336,7 @@ foreach corner $corners {
             [tran_deck $corner $scale $level $settle_periods]]
     }
 }
-run_all $jobs
+::bocsize::run_decks $jobs $workers
 
 # read the Vx sweep
 foreach corner $corners {

@@ -143,3 +143,64 @@ proc ::bocsize::ngspice {folder name deck} {
     }
     return $log
 }
+
+# run decks side by side
+# Each job is {label folder name deck ?files?}, files a dict of more file
+# names and texts for the folder. Each run is a tclsh of its own that calls
+# ::bocsize::ngspice, so every run keeps the kit set-up and its single thread.
+proc ::bocsize::run_decks {jobs workers} {
+    variable decks_queue $jobs
+    variable decks_running 0
+    variable decks_failures {}
+    variable decks_finished 0
+    variable decks_total [llength $jobs]
+    if {![string is integer -strict $workers] || $workers < 1} {fail "run_decks: '$workers' is not a whole number of workers of at least 1"}
+    while {[llength $decks_queue] > 0 || $decks_running > 0} {
+        while {$decks_running < $workers && [llength $decks_queue] > 0} {
+            deck_start [lindex $decks_queue 0]
+            set decks_queue [lrange $decks_queue 1 end]
+        }
+        vwait ::bocsize::decks_running
+    }
+    if {[llength $decks_failures] > 0} {
+        fail "[llength $decks_failures] runs failed:\n[join $decks_failures \n]"
+    }
+}
+
+proc ::bocsize::deck_start {job} {
+    variable decks_output
+    variable decks_running
+    variable library
+    lassign $job label folder name deck files
+    file delete -force $folder
+    file mkdir $folder
+    dict for {file text} $files {write_file [file join $folder $file] $text}
+
+    # exit 1 on an error, which tclsh reading its script from stdin would not
+    set run [join [list [list lappend auto_path [file dirname $library]] \
+        {package require bocsize} [list ::bocsize::ngspice $folder $name $deck]] \n]
+    set script [list if "\[catch [list $run] message\]" {puts stderr $message; exit 1}]
+    set channel [open |[list [info nameofexecutable] << $script 2>@1] r]
+    fconfigure $channel -blocking 0
+    set decks_output($channel) ""
+    fileevent $channel readable [list ::bocsize::deck_finish $channel $label [clock seconds]]
+    incr decks_running
+}
+
+proc ::bocsize::deck_finish {channel label begun} {
+    variable decks_output
+    variable decks_failures
+    variable decks_finished
+    variable decks_total
+    variable decks_running
+    append decks_output($channel) [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel}]} {
+        lappend decks_failures "$label: [string trim $decks_output($channel)]"
+    }
+    unset decks_output($channel)
+    incr decks_finished
+    say [format "  %d of %d done: %s (%d s)" $decks_finished $decks_total $label [expr {[clock seconds] - $begun}]]
+    incr decks_running -1
+}

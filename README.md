@@ -57,7 +57,7 @@ The op-amp's output VOA is a pin that the bench fixture joins to VBO outside the
 | `cells/` | generated netlists, symbols, params files, match and predicted figures |
 | `layout/` | KLayout layout generators |
 | `benches/` | ngspice testbenches and their shared fixture |
-| `checks/` | the project's own guard-ring and device-voltage checks, and the spectrum measurement of the two-tone and power-sweep benches |
+| `checks/` | the project's own guard-ring, device-voltage and operating-point rails checks, and the spectrum measurement of the two-tone and power-sweep benches |
 | `signoff/` | sign-off configuration, locked limits and pending list |
 | `doc/` | user guide and design review |
 | `tests/` | test runner, own test cases, fixtures and fault patches |
