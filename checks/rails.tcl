@@ -1,9 +1,7 @@
 # Operating-point rails check
 
-# At DC a node of MOS devices, resistors, capacitors and inductors fed from
-# ground and one supply lies between the two, since no such device moves
-# current uphill. Newton can still settle on a point far outside, so a run
-# with any node past the rails by more than the margin is refused.
+# Every node of a true operating point lies between ground and the supply.
+# Newton can settle on a false point far outside, and such a run is refused.
 source [file join [file dirname [info script]] device_voltages.tcl]
 
 namespace eval ::rails {

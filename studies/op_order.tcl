@@ -54,9 +54,7 @@ set body [lrange $lines [expr {$first + 1}] [expr {$last - 1}]]
 set tail [lrange $lines $last end]
 say "op_order: [llength $folders] runs of [file tail $runs], [llength $body] netlist lines, $orders orders, $workers workers"
 
-# shuffle the netlist lines
-# A Fisher-Yates shuffle seeded by the order's number, so that every order can
-# be made again.
+# shuffle the netlist lines with a fixed seed
 proc reorder {lines seed} {
     expr {srand($seed)}
     for {set index [expr {[llength $lines] - 1}]} {$index > 0} {incr index -1} {

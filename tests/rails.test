@@ -4,8 +4,6 @@ source [file join [file dirname [info script]] common.tcl]
 set ::script [file join $::root checks rails.tcl]
 
 # write the header of a raw file
-# The variables are {name type} pairs. As in ngspice's operating point, the
-# first is no scale of its own.
 proc header_text {variables points} {
     set text "Title: * rails case\nPlotname: Operating Point\nFlags: real\n"
     append text "No. Variables: [llength $variables]\nNo. Points: [llength $points]\nVariables:\n"
@@ -18,7 +16,7 @@ proc header_text {variables points} {
     return $text
 }
 
-# write an ASCII raw file, each point a list of values in the order of the variables
+# write an ASCII raw file
 proc raw_file {folder variables points {file case.raw}} {
     set text "[header_text $variables $points]Values:\n"
     set number 0

@@ -145,9 +145,8 @@ proc ::bocsize::ngspice {folder name deck} {
 }
 
 # run decks side by side
-# Each job is {label folder name deck ?files?}, files a dict of more file
-# names and texts for the folder. Each run is a tclsh of its own that calls
-# ::bocsize::ngspice, so every run keeps the kit set-up and its single thread.
+# Each job is {label folder name deck ?files?}, with files a dict of names and
+# texts. Each run is a tclsh of its own, which keeps ngspice to one thread.
 proc ::bocsize::run_decks {jobs workers} {
     variable decks_queue $jobs
     variable decks_running 0
