@@ -93,7 +93,6 @@ file delete -force $base
 ::bocsize::run_decks $jobs $workers
 
 # classify each point by its rails
-set rows {}
 set false_points {}
 foreach job $jobs {
     lassign $job label target
@@ -102,7 +101,7 @@ foreach job $jobs {
     if {![regexp -line {^idd_ma\s*=\s*(\S+)} $log -> idd]} {::bocsize::fail "$target/run.log prints no idd_ma"}
     if {[catch {::rails::check [file join $target dc.raw] vdd} message options]} {
         if {[dict get $options -errorcode] ne "RAILS"} {::bocsize::fail "$target: $message"}
-        dict lappend false_points $variant [format "order %d %s: %.2f mA, %s" $order $run $idd [lindex [split $message ,] end]]
+        dict lappend false_points $variant [format "order %d %s: %.2f mA, %s" $order $run $idd [string trim [lindex [split $message ,] end]]]
     }
 }
 
