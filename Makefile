@@ -12,7 +12,7 @@ VIEWS = bocamp_cascode.params.tcl bocamp_cascode.spice bocamp_cascode.sym \
 	bocamp_driver.predicted bocamp_opamp.params.tcl bocamp_opamp.spice bocamp_opamp.sym \
 	bocamp_opamp.predicted
 
-.PHONY: all tables cells views layout guard-ring test check signoff update-cells clean
+.PHONY: all tables cells views layout guard-ring latchup test check signoff update-cells clean
 
 all: tables cells layout
 
@@ -62,6 +62,10 @@ $(LAYOUTS) &: cells/bocamp_cascode.params.tcl cells/bocamp_opamp.params.tcl cell
 # own ring of the op-amp inside the driver
 guard-ring: $(LAYOUTS)
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/bocamp_driver.gds bocamp_opamp
+
+# latch-up reach of every cell
+latchup: $(LAYOUTS)
+	$(PYTHON_EXE) checks/latchup.py build/gds/bocamp_driver.gds bocamp_cascode bocamp_opamp bocamp_driver
 
 test:
 	tclsh tests/run.tcl

@@ -1,11 +1,12 @@
 # Substrate guard ring check
 
-import os
 import sys
 import time
 import traceback
 
 import klayout.db as db
+
+from gds import CheckFailed, find_cell, flat, read_layout
 
 ACTIV = (1, 0)
 CONT = (6, 0)
@@ -17,38 +18,12 @@ NWELL = (31, 0)
 GAP_RADII = (5, 10, 20, 50, 100, 200, 500, 1000)
 
 
-class CheckFailed(Exception):
-    pass
-
-
 def say(message):
     print(message, flush=True)
 
 
 def microns(box, dbu):
     return "(%.3f, %.3f)-(%.3f, %.3f) um" % (box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
-
-
-def read_layout(path):
-    if not os.path.isfile(path):
-        raise CheckFailed("guard ring: GDS file %s is missing" % path)
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        reason = str(error).strip().splitlines()[0] if str(error).strip() else "unknown reader error"
-        raise CheckFailed("guard ring: cannot read GDS file %s: %s" % (path, reason))
-    if layout.cells() == 0:
-        raise CheckFailed("guard ring: GDS file %s holds no cells" % path)
-    return layout
-
-
-# flatten one layer
-def flat(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 # fill the holes of a polygon
@@ -71,9 +46,7 @@ def locate_gap(shapes, outline):
 
 
 def check_cell(layout, path, name):
-    cell = layout.cell(name)
-    if cell is None:
-        raise CheckFailed("guard ring: GDS file %s has no cell %s" % (path, name))
+    cell = find_cell(layout, path, name, "guard ring")
     dbu = layout.dbu
 
     # gather the layers from the cell down
@@ -130,7 +103,7 @@ def main(arguments):
     name = arguments[1] if len(arguments) > 1 else "bocamp_opamp"
     started = time.time()
     try:
-        layout = read_layout(path)
+        layout = read_layout(path, "guard ring")
         say("guard ring: read %s in %.2f s" % (path, time.time() - started))
         check_cell(layout, path, name)
     except CheckFailed as failure:

@@ -478,6 +478,21 @@ worst cut against 0.4 mA. When no banding fits, the generator stops and names
 the column or cut and its current. The core's 16 µm VSS strap to the pin, on
 Metal2 and Metal3, is checked the same way against 64 mA.
 
+Substrate ties
+~~~~~~~~~~~~~~
+
+Every N+Activ outside an NWell must lie within 20 µm of a substrate tie (rule
+LU.b of the kit's layout rules, section 7.2). The core's guard ring does not
+reach the middle of M2's rows, so the generator places ptap strips in the gaps
+between M2 rows. Each strip sits between one row's poly ends and the next row's
+gate strap, keeps its pSD 0.45 µm from the gates below it, and joins the ring's
+Metal1 on the right, where no other Metal1 runs. The generator adds strips, each
+in the gap that leaves the least N+Activ uncovered, until every N+Activ lies
+within 19 µm of a tie, and it stops with the place of the N+Activ that no strip
+can reach. The committed params get one strip, between the first and second
+row, and ``make latchup`` then finds the furthest N+Activ of the core 16.80 µm
+from a tie.
+
 Sizing the op-amp
 -----------------
 
@@ -964,6 +979,16 @@ hierarchy of ``bocamp_opamp`` encloses every active area of the op-amp. The
 driver's own ring does not count. You run it with ``make guard-ring``, and
 ``tests/guard_ring.test`` runs it on the built GDS and on small cases that
 ``tests/cases/guard_ring/cases.py`` writes.
+
+The kit's deck flags an N+Activ area under LU.b only when no part of it comes
+within 20 µm of a ptap, so the project's own check ``checks/latchup.py`` judges
+every part. It counts a ptap as a tie only when it carries a contact, and it
+prints for each cell how far its furthest N+Activ lies from a tie. Each reach is
+a 128-sided polygon inside the circle, so a distance may read up to 0.01 µm
+high. You run it on the three cells with ``make latchup``, and
+``tests/latchup.test`` runs it on the built GDS, on small cases that
+``tests/cases/latchup/cases.py`` writes and on the planted fault
+``latchup_tie_removed``.
 
 The rows ``vx_low`` and ``vx_high`` hold the DC voltage of the cascode node X
 between 0.70 V and 1.15 V. Below the floor M1 leaves saturation at twice its

@@ -2,8 +2,10 @@
 
 import math
 
+import klayout.db as db
+
 from common import (METAL1_DENSITY, VIA1_CUT, Box, Canvas, LayoutError, check_drawn, fail, finger_count, guard_ring,
-                    param_names, say, snap, span)
+                    nm, param_names, say, snap, span)
 from devices import MosRow, Resistor, finger_width, row_length, split
 
 CELL = "bocamp_cascode"
@@ -34,6 +36,12 @@ MOST_BANDS = 8
 
 # M2 strap gap over the channel
 M2_STRAP_GAP = 1.0
+
+# reach of a substrate tie, 1 um inside the 20 um of LU.b
+TIE_REACH = 19.0
+
+# pSD margin around a tie strip's active
+TIE_IMPLANT = 0.08
 
 
 # check the topology
@@ -89,6 +97,37 @@ def overload(load):
     if cut > VIA1_CUT:
         return "an XM1 Via1 cut carries %.4f mA, over its %.4f mA rating" % (cut * 1e3, VIA1_CUT * 1e3)
     return None
+
+
+# find the N+Activ beyond reach
+# The reach of a tie box is its Minkowski sum with a 64-gon inside the circle of TIE_REACH.
+def beyond_reach(actives, ties):
+    radius = nm(TIE_REACH)
+    circle = db.Polygon.ellipse(db.Box(-radius, -radius, radius, radius), 64)
+    covered = db.Region()
+    for tie in ties:
+        covered.insert(db.Polygon(db.Box(nm(tie.x1), nm(tie.y1), nm(tie.x2), nm(tie.y2))).minkowski_sum(circle, False))
+    return db.Region([db.Box(nm(box.x1), nm(box.y1), nm(box.x2), nm(box.y2)) for box in actives]) - covered.merged()
+
+
+# place a tie strip between two XM2 rows
+# Its pSD keeps 0.45 um from the lower row's gates (pSD.j1, 0.40 um in thick oxide) and 0.1 um from
+# their poly ends, and its active keeps 0.2 um from the upper row's gate strap.
+def strip_box(below, above):
+    base = max(below.active.y2 + 0.45, max(poly.y2 for poly in below.polys) + 0.1) + TIE_IMPLANT
+    active = Box(max(below.active.x1, above.active.x1), snap(base), min(below.active.x2, above.active.x2),
+                 snap(base) + 0.30)
+    if active.y2 + 0.2 > above.active.y1 - 0.53 or active.y2 + TIE_IMPLANT + 0.45 > above.active.y1:
+        fail("bocamp_cascode: no room for a substrate tie between XM2 rows at y = %.2f um" % below.active.y2)
+    return active
+
+
+# draw a tie strip, its Metal1 run out to the ring
+def tie_strip(canvas, active, ring_x):
+    canvas.rect("Activ", active)
+    canvas.rect("pSD", active.grown(TIE_IMPLANT))
+    canvas.cuts("Cont", Box(active.x1 + 0.1, active.y1 + 0.07, active.x2 - 0.1, active.y2 - 0.07), 0.16, 0.2)
+    canvas.rect("Metal1", Box(active.x1, active.y1, ring_x, active.y2))
 
 
 # draw a side bus
@@ -274,6 +313,27 @@ def build(layout, values, table):
     inner = Box(frame.x1 - MARGIN, bus.y1 + 0.5, frame.x2 + MARGIN, frame.y2 + MARGIN)
     outer = guard_ring(canvas, inner)
     canvas.rect("Metal1", Box(inner.x1, bus.y1, inner.x2, inner.y1))
+
+    # tie the substrate between XM2 rows
+    # Each strip goes in the row gap that leaves the least N+Activ beyond reach, until none is left.
+    actives = [row.active for row in lower + upper]
+    ties = [Box(outer.x1, outer.y1, outer.x2, inner.y1), Box(outer.x1, inner.y2, outer.x2, outer.y2),
+            Box(outer.x1, outer.y1, inner.x1, outer.y2), Box(inner.x2, outer.y1, outer.x2, outer.y2)]
+    gaps = [strip_box(below, above) for below, above in zip(upper, upper[1:])]
+    strips = []
+    uncovered = beyond_reach(actives, ties)
+    while not uncovered.is_empty():
+        trials = [(beyond_reach(actives, ties + strips + [gap]).area(), index) for index, gap in enumerate(gaps)
+                  if gap not in strips]
+        if not trials or min(trials)[0] >= uncovered.area():
+            rest = uncovered.bbox()
+            fail("bocamp_cascode: N+Activ at (%.2f, %.2f)-(%.2f, %.2f) um lies beyond the %.1f um reach of every substrate tie"
+                 % (rest.left * 1e-3, rest.bottom * 1e-3, rest.right * 1e-3, rest.top * 1e-3, TIE_REACH))
+        strips.append(gaps[min(trials)[1]])
+        uncovered = beyond_reach(actives, ties + strips)
+    for strip in sorted(strips, key=lambda box: box.y1):
+        tie_strip(canvas, strip, inner.x2)
+    say("  bocamp_cascode: %d substrate tie strip(s) between XM2 rows" % len(strips))
 
     # bring VCG out on top
     riser = canvas.rect("Metal2", Box(far.x1, far.y1, far.x2, outer.y2))

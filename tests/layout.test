@@ -300,6 +300,30 @@ test layout-strap-under {an M1 current 1 % under the core's VSS strap rating bui
     list $code [file exists [file join $folder gds bocamp_driver.gds]]
 } -result {0 1}
 
+test layout-tie-strips {a core of seven XM2 rows gets two tie strips and keeps its N+Activ within reach} -body {
+    set folder [file join $base tie_strips]
+    file mkdir $folder
+    params_copy $folder {m2_w 2832.0 m2_ng 400}
+    puts "  generating the core with XM2 in 400 fingers"
+    lassign [generate $folder [file join $folder gds] -rd cell=bocamp_cascode] code output
+    set python python3
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {set python $::env(PYTHON_EXE)}
+    set checked [catch {exec $python [file join $::root checks latchup.py] [file join $folder gds bocamp_cascode.gds] \
+        bocamp_cascode 2>@1} report]
+    puts $report
+    list $code [regexp {XM2 in 7 row\(s\)} $output] [regexp {2 substrate tie strip\(s\) between XM2 rows} $output] $checked
+} -result {0 1 1 0}
+
+test layout-tie-out-of-reach {a core whose XM1 block no tie can reach stops with the place} -body {
+    set folder [file join $base tie_out_of_reach]
+    file mkdir $folder
+    params_copy $folder {m1_w 6024.0 m1_ng 1200}
+    puts "  generating the core with XM1 in 1200 fingers, 16 rows under XM2"
+    lassign [generate $folder [file join $folder gds] -rd cell=bocamp_cascode] code output
+    concat [refused $code $output [file join $folder gds]] \
+        [regexp {N\+Activ at \([0-9., ]+\)-\([0-9., ]+\) um lies beyond the 19\.0 um reach of every substrate tie} $output]
+} -result {1 1 1 0 1}
+
 test layout-topology-garbled {a garbled topology line stops the generator with its number} -body {
     set results {}
     set cases {

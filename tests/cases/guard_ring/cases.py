@@ -5,24 +5,13 @@ import sys
 
 import klayout.db as db
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0), "NWell": (31, 0)}
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from gds_cases import box, draw, nm, write_unreadable
 
 # the op-amp ring's hole and the op-amp's place in the top cell, in um
 HOLE = (0.0, 0.0, 20.0, 12.0)
 WIDTH = 1.0
 PLACE = (30.0, 20.0)
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-def box(x1, y1, x2, y2):
-    return db.Box(nm(x1), nm(y1), nm(x2), nm(y2))
-
-
-def draw(layout, cell, layer, shape):
-    cell.shapes(layout.layer(*LAYERS[layer])).insert(shape)
 
 
 # draw a ring
@@ -125,13 +114,7 @@ def main(folder):
     case("no_opamp", folder, opamp_name="bocamp_other")
 
     # write the unreadable files
-    with open(os.path.join(folder, "junk.gds"), "wb") as handle:
-        handle.write(b"\x00\x06\x00\x02junk\xff\xfe")
-    with open(closed, "rb") as handle:
-        data = handle.read()
-    with open(os.path.join(folder, "truncated.gds"), "wb") as handle:
-        handle.write(data[:len(data) // 2])
-    print("wrote junk.gds and truncated.gds", flush=True)
+    write_unreadable(folder, closed)
 
 
 if __name__ == "__main__":

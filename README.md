@@ -11,7 +11,7 @@ The project needs these tools:
 - `setpriv` (util-linux), through which `bocsize` starts ngspice
 - KLayout 0.30, with the IHP SG13G2 kit (`ihp-sg13g2`) under `PDK_ROOT`
 - Magic and Netgen
-- Python 3 with the `klayout` module, for the guard-ring check (`PYTHON_EXE`, by default `python3`)
+- Python 3 with the `klayout` module, for the guard-ring and latch-up checks (`PYTHON_EXE`, by default `python3`)
 - `signoff`, the sign-off command installed on the machine (`signoff help`)
 
 From the top of the repository, you build the tables, cells and layouts with
@@ -57,7 +57,7 @@ The op-amp's output VOA is a pin that the bench fixture joins to VBO outside the
 | `cells/` | generated netlists, symbols, params files, match and predicted figures |
 | `layout/` | KLayout layout generators |
 | `benches/` | ngspice testbenches and their shared fixture |
-| `checks/` | the project's own guard-ring, device-voltage and operating-point rails checks, and the spectrum measurement of the two-tone and power-sweep benches |
+| `checks/` | the project's own guard-ring, latch-up reach, device-voltage and operating-point rails checks, and the spectrum measurement of the two-tone and power-sweep benches |
 | `signoff/` | sign-off configuration, locked limits and pending list |
 | `doc/` | user guide and design review |
 | `tests/` | test runner, own test cases, fixtures and fault patches |
