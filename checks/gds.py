@@ -9,7 +9,7 @@ class CheckFailed(Exception):
     pass
 
 
-# read a GDS file, naming the check in every refusal
+# read a GDS file
 def read_layout(path, check):
     if not os.path.isfile(path):
         raise CheckFailed("%s: GDS file %s is missing" % (check, path))
@@ -32,7 +32,7 @@ def flat(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-# find a cell, naming the check when it is missing
+# find a named cell
 def find_cell(layout, path, name, check):
     cell = layout.cell(name)
     if cell is None:

@@ -42,7 +42,6 @@ def reach(ties, radius):
 
 
 # find the furthest N+Activ
-# Halving keeps the invariant that all N+Activ lies within high and some lies beyond low.
 def furthest(nactive, ties, limit):
     low, high, where = 0, max(limit, 1), nactive.bbox()
     beyond = nactive - reach(ties, high)

@@ -40,7 +40,7 @@ M2_STRAP_GAP = 1.0
 # reach of a substrate tie, 1 um inside the 20 um of LU.b
 TIE_REACH = 19.0
 
-# pSD margin around a tie strip's active
+# tie strip pSD margin
 TIE_IMPLANT = 0.08
 
 
@@ -100,7 +100,6 @@ def overload(load):
 
 
 # find the N+Activ beyond reach
-# The reach of a tie box is its Minkowski sum with a 64-gon inside the circle of TIE_REACH.
 def beyond_reach(actives, ties):
     radius = nm(TIE_REACH)
     circle = db.Polygon.ellipse(db.Box(-radius, -radius, radius, radius), 64)
@@ -110,7 +109,7 @@ def beyond_reach(actives, ties):
     return db.Region([db.Box(nm(box.x1), nm(box.y1), nm(box.x2), nm(box.y2)) for box in actives]) - covered.merged()
 
 
-# place a tie strip between two XM2 rows
+# place a tie strip
 # Its pSD keeps 0.45 um from the lower row's gates (pSD.j1, 0.40 um in thick oxide) and 0.1 um from
 # their poly ends, and its active keeps 0.2 um from the upper row's gate strap.
 def strip_box(below, above):
@@ -122,7 +121,7 @@ def strip_box(below, above):
     return active
 
 
-# draw a tie strip, its Metal1 run out to the ring
+# draw a tie strip
 def tie_strip(canvas, active, ring_x):
     canvas.rect("Activ", active)
     canvas.rect("pSD", active.grown(TIE_IMPLANT))

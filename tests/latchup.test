@@ -20,7 +20,7 @@ proc latchup {gds args} {
     return [list $code $lines]
 }
 
-# take the verdict line of one cell
+# take a cell's verdict
 proc verdict {lines cell} {
     set found {}
     foreach line $lines {
@@ -31,7 +31,7 @@ proc verdict {lines cell} {
     return $found
 }
 
-# read the furthest distance and its place
+# read the furthest distance
 proc furthest {line} {
     if {![regexp {lies ([0-9.]+) um from a contacted substrate tie, (within|past) the 20.0 um of LU.b, at \(([-0-9.]+), ([-0-9.]+)\) um} \
             $line -> distance sense x y]} {
@@ -126,7 +126,7 @@ test latchup-no-ties {N+Activ without a contacted tie fails} -body {
     list $code [verdict $lines case]
 } -result {1 {{latch-up: case: no contacted substrate tie for its 1 N+Activ areas}}}
 
-test latchup-wells {N+Activ in an NWell or under a PWell block is not judged} -body {
+test latchup-wells {active in an NWell, under a PWell block or under an nSD block is not judged} -body {
     lassign [latchup [file join $base well_active.gds] case] code lines
     lassign [furthest [verdict $lines case]] distance sense
     list $code $sense [near $distance 14.0]

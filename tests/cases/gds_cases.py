@@ -4,8 +4,8 @@ import os
 
 import klayout.db as db
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0), "NWell": (31, 0),
-          "PWellBlock": (46, 21)}
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSDBlock": (7, 21), "Metal1": (8, 0), "pSD": (14, 0),
+          "NWell": (31, 0), "PWellBlock": (46, 21)}
 
 
 def nm(value):
@@ -20,7 +20,7 @@ def draw(layout, cell, layer, shape):
     cell.shapes(layout.layer(*LAYERS[layer])).insert(shape)
 
 
-# write junk bytes and the first half of a good file
+# write unreadable files
 def write_unreadable(folder, source):
     with open(os.path.join(folder, "junk.gds"), "wb") as handle:
         handle.write(b"\x00\x06\x00\x02junk\xff\xfe")

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from gds_cases import box, draw, nm, write_unreadable
 
 
-# draw a ptap, contacted or not
+# draw a ptap
 def tie(layout, cell, x1, y1, x2, y2, contacts=True):
     draw(layout, cell, "Activ", box(x1, y1, x2, y2))
     draw(layout, cell, "pSD", box(x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1))
@@ -18,7 +18,7 @@ def tie(layout, cell, x1, y1, x2, y2, contacts=True):
         draw(layout, cell, "Cont", box(cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08))
 
 
-# draw a contacted ptap ring around a hole
+# draw a ptap ring
 def ring(layout, cell, x1, y1, x2, y2, width=1.0):
     active = db.Region(box(x1 - width, y1 - width, x2 + width, y2 + width)) - db.Region(box(x1, y1, x2, y2))
     draw(layout, cell, "Activ", active)
@@ -49,7 +49,7 @@ def single():
     return layout, layout.create_cell("case")
 
 
-# a tie beside N+Activ that ends at a given distance
+# draw an edge case
 def edge(folder, name, far):
     layout, cell = single()
     tie(layout, cell, 0.0, 0.0, 1.0, 10.0)
@@ -57,7 +57,7 @@ def edge(folder, name, far):
     return write(layout, folder, name)
 
 
-# a tie whose corner faces the far corner of N+Activ
+# draw a corner case
 def corner(folder, name, dx, dy):
     layout, cell = single()
     tie(layout, cell, 0.0, 0.0, 1.0, 1.0)
@@ -65,7 +65,7 @@ def corner(folder, name, dx, dy):
     return write(layout, folder, name)
 
 
-# two N+Activ parts on either side of one tie, drawn in either order
+# draw a pair case
 def pair(folder, name, left, right, swap):
     layout, cell = single()
     tie(layout, cell, 30.0, 0.0, 31.0, 10.0)
@@ -75,7 +75,7 @@ def pair(folder, name, left, right, swap):
     return write(layout, folder, name)
 
 
-# N+Activ inside a ring's hole
+# draw a ring case
 def ringed(folder, name, size):
     layout, cell = single()
     ring(layout, cell, 0.0, 0.0, size[0], size[1])
@@ -98,7 +98,7 @@ def main(folder):
     ringed(folder, "ring_inside", (44.0, 30.0))
     ringed(folder, "ring_past", (46.0, 46.0))
 
-    # write a contacted tie far off and a bare ptap near
+    # write the bare ptap cases
     layout, cell = single()
     tie(layout, cell, 0.0, 0.0, 1.0, 10.0)
     nactive(layout, cell, 5.0, 0.0, 24.0, 10.0)
@@ -110,7 +110,7 @@ def main(folder):
     tie(layout, cell, 26.0, 0.0, 27.0, 10.0, contacts=False)
     write(layout, folder, "no_ties")
 
-    # write N+Activ in an NWell and under a PWell block
+    # write the well cases
     layout, cell = single()
     tie(layout, cell, 0.0, 0.0, 1.0, 10.0)
     nactive(layout, cell, 5.0, 0.0, 15.0, 10.0)
@@ -118,6 +118,8 @@ def main(folder):
     nactive(layout, cell, 35.0, 2.0, 55.0, 8.0)
     draw(layout, cell, "PWellBlock", box(70.0, 0.0, 80.0, 10.0))
     nactive(layout, cell, 72.0, 2.0, 78.0, 8.0)
+    draw(layout, cell, "nSDBlock", box(90.0, 0.0, 100.0, 10.0))
+    nactive(layout, cell, 92.0, 2.0, 98.0, 8.0)
     write(layout, folder, "well_active")
 
     layout, cell = single()
@@ -127,7 +129,7 @@ def main(folder):
     nactive(layout, cell, 45.0, 0.0, 46.0, 10.0)
     write(layout, folder, "well_tie")
 
-    # write a tie in the parent only
+    # write the hierarchy case
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("case")
