@@ -25,3 +25,25 @@ proc scratch {name} {
     file mkdir $folder
     return $folder
 }
+
+# pick the Python with the klayout module
+set ::python python3
+if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {set ::python $::env(PYTHON_EXE)}
+
+# run a layout check script, echoing its lines
+proc layout_check {script args} {
+    set status [catch {exec $::python [file join $::root checks $script] {*}$args 2>@1} output options]
+    set code 0
+    if {$status} {
+        lassign [dict get $options -errorcode] kind pid code
+        if {$kind ne "CHILDSTATUS"} {set code "error $kind"}
+    }
+    set lines [split [string trimright $output \n] \n]
+    if {[lindex $lines end] eq "child process exited abnormally"} {set lines [lrange $lines 0 end-1]}
+    foreach line $lines {puts "  $line"}
+    return [list $code $lines]
+}
+
+proc indented {text} {
+    foreach line [split [string trimright $text \n] \n] {puts "  $line"}
+}

@@ -3,30 +3,15 @@ source [file join [file dirname [info script]] common.tcl]
 
 set ::env(PDK) ihp-sg13g2
 if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /opt/pdk}
-set python python3
-if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {set python $::env(PYTHON_EXE)}
-
 # run the check
 proc guard_ring {gds args} {
-    set status [catch {exec $::python [file join $::root checks guard_ring.py] $gds {*}$args 2>@1} output options]
-    set code 0
-    if {$status} {
-        lassign [dict get $options -errorcode] kind pid code
-        if {$kind ne "CHILDSTATUS"} {set code "error $kind"}
-    }
-    set lines [split [string trimright $output \n] \n]
-    if {[lindex $lines end] eq "child process exited abnormally"} {set lines [lrange $lines 0 end-1]}
-    foreach line $lines {puts "  $line"}
+    lassign [layout_check guard_ring.py $gds {*}$args] code lines
     return [list $code [lindex $lines end]]
-}
-
-proc indented {text} {
-    foreach line [split [string trimright $text \n] \n] {puts "  $line"}
 }
 
 set base [scratch guard_ring]
 puts "writing the test layouts into $base"
-puts [exec $python [file join $::tests cases guard_ring cases.py] $base 2>@1]
+puts [exec $::python [file join $::tests cases guard_ring cases.py] $base 2>@1]
 
 test guard-ring-closed {a closed ring around every active area passes} -body {
     guard_ring [file join $base ring_closed.gds]

@@ -3,21 +3,9 @@ source [file join [file dirname [info script]] common.tcl]
 
 set ::env(PDK) ihp-sg13g2
 if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /opt/pdk}
-set python python3
-if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {set python $::env(PYTHON_EXE)}
-
 # run the check
 proc latchup {gds args} {
-    set status [catch {exec $::python [file join $::root checks latchup.py] $gds {*}$args 2>@1} output options]
-    set code 0
-    if {$status} {
-        lassign [dict get $options -errorcode] kind pid code
-        if {$kind ne "CHILDSTATUS"} {set code "error $kind"}
-    }
-    set lines [split [string trimright $output \n] \n]
-    if {[lindex $lines end] eq "child process exited abnormally"} {set lines [lrange $lines 0 end-1]}
-    foreach line $lines {puts "  $line"}
-    return [list $code $lines]
+    layout_check latchup.py $gds {*}$args
 }
 
 # take a cell's verdict
@@ -47,13 +35,9 @@ proc near {figure hand} {
     expr {$figure >= $hand - 0.001 && $figure <= $hand + 0.011}
 }
 
-proc indented {text} {
-    foreach line [split [string trimright $text \n] \n] {puts "  $line"}
-}
-
 set base [scratch latchup]
 puts "writing the test layouts into $base"
-puts [exec $python [file join $::tests cases latchup cases.py] $base 2>@1]
+puts [exec $::python [file join $::tests cases latchup cases.py] $base 2>@1]
 
 test latchup-edge-inside {N+Activ ending 19.95 um from a tie passes} -body {
     lassign [latchup [file join $base edge_inside.gds] case] code lines

@@ -306,11 +306,7 @@ test layout-tie-strips {a core of seven XM2 rows gets two tie strips and keeps i
     params_copy $folder {m2_w 2832.0 m2_ng 400}
     puts "  generating the core with XM2 in 400 fingers"
     lassign [generate $folder [file join $folder gds] -rd cell=bocamp_cascode] code output
-    set python python3
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {set python $::env(PYTHON_EXE)}
-    set checked [catch {exec $python [file join $::root checks latchup.py] [file join $folder gds bocamp_cascode.gds] \
-        bocamp_cascode 2>@1} report]
-    puts $report
+    set checked [lindex [layout_check latchup.py [file join $folder gds bocamp_cascode.gds] bocamp_cascode] 0]
     list $code [regexp {XM2 in 7 row\(s\)} $output] [regexp {2 substrate tie strip\(s\) between XM2 rows} $output] $checked
 } -result {0 1 1 0}
 
